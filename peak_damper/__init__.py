@@ -1,0 +1,1 @@
+"""peak-damper cell library for IHP SG13G2."""
