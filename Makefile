@@ -1,0 +1,67 @@
+# peak-damper build. Every view is made in build/, which sign-off judges, and
+# `make views` copies the ones that we commit into views/.
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+SIGNOFF_CONFIG := signoff/peak_damper.toml
+
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+ROW_CELLS := pe_sfdly_1
+CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
+TYPICAL := typ_1p20V_3p30V_25C
+
+pins_pe_sfdly_1 := A:INPUT,Y:OUTPUT
+
+CDL := $(ROW_CELLS:%=build/cdl/%.cdl)
+GDS := $(ROW_CELLS:%=build/gds/%.gds)
+LEF := $(ROW_CELLS:%=build/lef/%.lef)
+EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/peak_damper_rows_%.lib)
+VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
+
+.PHONY: all cdl gds lef extract lib verilog views test clean
+.DELETE_ON_ERROR:
+
+all: cdl gds lef extract lib verilog
+
+cdl: $(CDL)
+gds: $(GDS)
+lef: $(LEF)
+extract: $(EXTRACTED)
+lib: $(LIBS)
+verilog: $(VERILOG)
+
+build/cdl/%.cdl: xschem/%.sch xschem/xschemrc peak_damper/sizes.py peak_damper/netlist.py
+	$(PYTHON) -m peak_damper.netlist $* --out build/cdl
+
+build/gds/%.gds: layout/%.py layout/cells.py layout/row_template.py peak_damper/sizes.py
+	@mkdir -p build/gds
+	klayout -zz -rd out=$@ -r layout/$*.py
+
+build/lef/%.lef: build/gds/%.gds peak_damper/lef.py
+	$(PYTHON) -m peak_damper.lef --gds $< --cell $* --pins $(pins_$*) --out $@
+
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
+	signoff extract $(SIGNOFF_CONFIG) $*
+
+$(LIBS) &: $(EXTRACTED) peak_damper/cells.py
+	$(PYTHON) -m peak_damper.characterize $(foreach cell,$(ROW_CELLS),--cell $(cell) --netlist build/extracted/$(cell).spice) --out build/lib --jobs $(JOBS)
+
+build/verilog/%.v: build/lib/peak_damper_rows_$(TYPICAL).lib peak_damper/verilog.py
+	$(PYTHON) -m peak_damper.verilog --lib $< --cell $* --out $@
+
+views: all
+	mkdir -p views/cdl views/lef views/lib views/verilog
+	cp $(CDL) views/cdl/
+	cp $(LEF) views/lef/
+	cp $(LIBS) views/lib/
+	cp $(VERILOG) views/verilog/
+
+test:
+	$(PYTHON) -m pytest -q
+	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
+
+clean:
+	rm -rf build

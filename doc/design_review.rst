@@ -1,0 +1,142 @@
+Design review
+=============
+
+The first plan of the library was read by three reviewers before any cell was
+drawn, and a second review added one more case. This table keeps each finding
+in our own words, with what we changed and the test or run that covers it. A
+finding whose part is not built yet names that part, and it stands in
+signoff/pending as a ``review:`` row until the part lands.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The flow's buffer removal and repair treat every cell with Y = A as a
+       buffer. Our delays, buffers and filters vanish from the routed block,
+       which then fails the routed check.
+     - high
+     - set_dont_touch on every pe_* instance and on the monitor's kit cells
+       before floorplanning, and the pe_* cells in DONT_USE_CELLS.
+     - pe_port4, not built yet. The routed check is pending.
+   * - 2
+     - The 4:1 tap select delays only the tap path, so each threshold grows by
+       about 140 ps and no stage delay meets all four windows.
+     - high
+     - A reaches the AND through a matched copy of the select. The stage is
+       aimed at about 415 ps and the AND's overlap kept under 90 ps.
+     - pe_psf_4 and pe_nsf_4, not built yet. pe_sfdly_1 is at 416.5 ps
+       (unit_delay bench, typical corner, ``signoff sim`` on the extracted
+       cell).
+   * - 3
+     - Three inverters invert, so taps alternate in polarity and Y = A fails.
+     - high
+     - pe_sfdly_1 has four inverter stages.
+     - The logic check of pe_sfdly_1 in ``signoff run``.
+   * - 4
+     - Core cells tap the substrate under VSS and the pad's guard ring under
+       IOVSS, so extraction shorts the two grounds and the bench's two ground
+       leads act as one.
+     - high
+     - One ground, VSS, carried where the kit's pads carry both grounds. The
+       pad bench has one VSS lead.
+     - The ring cells, not built yet.
+   * - 5
+     - A fault patched only into the schematic either crashes extraction or
+       leaves the layout unchanged, so the named row passes.
+     - high
+     - Every fault patch edits the schematic and the layout script, and its
+       build remakes CDL, GDS and extraction. Each names a row that passes
+       on a clean copy.
+     - The three faults come with pe_psf_4, pe_iopad_ws and pe_vbgen.
+   * - 6
+     - A positive filter followed by a negative one passes a low spike whole,
+       because the AND repeats it one setting later.
+     - high
+     - One filter per lane, never two in series.
+     - pe_port4's lanes and filter_spikes, not built yet.
+   * - 7
+     - VBN and VBP come from ladder taps of tens of kilohms. Three pads
+       switching together pull VBN down for several nanoseconds.
+     - medium
+     - A few picofarads of thick-oxide MOS capacitance on VBN and VBP in
+       pe_vbgen.
+     - pe_vbgen and the pad_ring_shared bench, not built yet.
+   * - 8
+     - The driver on 30 nH and 5 pF rings to 4.2 to 5.3 V, above the
+       thick-oxide rating.
+     - medium
+     - Equal clamp diodes from PAD to IOVDD and to VSS in both pads, and a
+       project row on the peak voltage across each final device.
+     - The pads and pad_ring, not built yet.
+   * - 9
+     - Four 8-site stages leave no room for the select and the AND in
+       67.5 um2.
+     - high
+     - The filter area row allows 84.4 um2 with 67.5 um2 as a stretch, and
+       the unit delay is bounded by the kit's dlygate4sd3_1.
+     - sfdly_area is met at 14.515 um2 (8 sites, ``signoff run``). The
+       filter rows come with the filters.
+   * - 10
+     - Characterising one grid point per ngspice process costs 48 minutes on
+       2 cores before anything else runs.
+     - high
+     - One ngspice process sweeps a whole grid for each arc and corner, and
+       every CI stage prints its time.
+     - .ci/run prints the time of each stage.
+   * - 11
+     - The kit's 16 mA pad gives only 6.7 mA at 0.4 V, so a 16 mA row at
+       0.4 V asks for twice the kit's largest pad.
+     - medium
+     - Drive is rated as the kit rates its pads, with the pad held at the
+       opposite rail.
+     - pad_drive, not built yet.
+   * - 12
+     - No stage ratio from 3 to 8 beats sg13g2_buf_8 on delay and energy at
+       once.
+     - medium
+     - Delay ratio bound at 1.05, energy at 1.0, parity as a stretch, and the
+       kit buffer simulated extracted too.
+     - tbuf_vs_kit, not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - pe_clamp is held only to DC leakage and area. A clamp whose RC
+       trigger lasts 1 ns, or whose NMOS is far too narrow, passes both rows
+       and still lets IOVDD rise unchecked in a discharge.
+     - high
+     - pe_clamp gets a transient bench with a stated discharge, a human-body
+       pulse of 2 kV, with rows on the peak IOVDD voltage and on the clamp
+       staying off during a normal IOVDD ramp. The rule is in the clamp's
+       description below.
+     - pe_clamp, not built yet. The case stands in signoff/pending.
+
+Rules for parts still to come
+-----------------------------
+
+pe_clamp
+   The clamp is sized against a 2 kV human-body discharge (1.33 A peak,
+   150 ns decay) applied from IOVDD to VSS of the extracted cell. Its bench
+   reports the peak IOVDD voltage, which is held to the thick-oxide rating of
+   the process specification, and the current drawn while IOVDD ramps up in
+   normal operation, which must stay at leakage level. Both rows are added
+   with the clamp.

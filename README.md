@@ -1,0 +1,70 @@
+# peak-damper
+
+peak-damper is a cell library for IHP SG13G2 that carries a data bit off chip. A bit leaves a kit flip-flop, passes a spike filter and a tapered buffer in the core rows, and reaches a 3.3 V output pad in the ring, whose wave shaper damps the ringing of the supply leads and the load. The library delivers each cell with its schematic, layout, CDL, LEF, Liberty at two corners and Verilog, and a four-bit output port block that uses them.
+
+## Cells
+
+| cell | placed in | function | state |
+|---|---|---|---|
+| pe_sfdly_1 | core row | unit delay, Y = A | drawn, characterised |
+| pe_psf_4, pe_nsf_4 | core row | positive and negative spike filters | not built |
+| pe_tbuf_8, pe_tbuf_16 | core row | tapered buffers | not built |
+| pe_iopad_ws, pe_iopad_plain | pad ring | wave-shaped and plain output pads | not built |
+| pe_vbgen, pe_clamp, pe_railfill, pe_ioslice_4 | pad ring | bias, rail clamp, rail fill, four-pad slice | not built |
+
+Everything that is not built or not met yet is a row of `signoff/pending`, which CI prints.
+
+### pe_sfdly_1
+
+Four inverters in 8 sites (3.84 um by 3.78 um, 14.515 um2). Stages 2 and 3 have 0.46 um long channels, which set the delay. Figures from the unit_delay bench (`signoff sim signoff/peak_damper.toml unit_delay`) on the extracted cells, into 5 fF with a 100 ps input ramp:
+
+| figure | pe_sfdly_1 | sg13g2_dlygate4sd3_1 |
+|---|---|---|
+| delay, mean of both edges, typical corner | 416.5 ps | 390.8 ps |
+| delay, slow corner | 667 ps | |
+| supply energy of one rise and one fall, typical | 33.0 fJ | 50.1 fJ |
+| area | 14.515 um2 | 16.33 um2 |
+
+## Tools
+
+The project uses these tools as installed on the machine. No package named in the plan was missing, so none is replaced.
+
+| tool | version |
+|---|---|
+| IHP SG13G2 open PDK | 0.3.0, in `$PDK_ROOT/ihp-sg13g2` |
+| xschem | 3.4.7 |
+| KLayout, with the kit's SG13_dev PCells | 0.30.8 (Python module 0.30 from PyPI for the tests) |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| ngspice | 45 |
+| OpenROAD and OpenROAD-flow-scripts | 26Q2, in `$FLOW_HOME` |
+| Yosys | 0.69 |
+| OpenSTA | 3.1.0 |
+| Icarus Verilog | 13.0 |
+| signoff | 1.6c |
+| Python | 3.11, with klayout and pytest |
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Use
+
+```
+make          # every view of every cell into build/
+make views    # copy the views that we commit into views/
+make test     # the Python tests, then signoff run signoff/peak_damper.toml
+```
+
+The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specification's and are never edited. CI runs `.ci/run`, which installs what the project needs and calls `make test` after the build.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| xschem/ | schematics, symbols and the xschemrc |
+| layout/ | klayout.db scripts and the row template |
+| peak_damper/ | the size table, the netlist, LEF, Liberty and Verilog writers |
+| benches/ | ngspice decks that sign-off runs on the extracted cells |
+| views/ | committed CDL, LEF, Liberty and Verilog |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review table |
+| tests/ | pytest tests, with tests/cases and tests/fixtures |
