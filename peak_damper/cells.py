@@ -1,0 +1,101 @@
+"""Cell table of the peak-damper rows and of the kit cells we compare them with."""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_LEF = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    inputs: tuple
+    functions: dict
+    power: str = "VDD"
+    ground: str = "VSS"
+    lef: str = ""
+    netlist: str = "build/extracted/{cell}.spice"
+    # Time the output is given to settle after the input edge, at no load and per pF
+    settle_ns: float = 2.0
+    settle_ns_per_pf: float = 40.0
+
+    @property
+    def outputs(self):
+        return tuple(self.functions)
+
+    def lef_path(self):
+        return Path(ROOT, os.path.expandvars(self.lef.format(cell=self.name)))
+
+    def netlist_path(self):
+        return Path(ROOT, os.path.expandvars(self.netlist.format(cell=self.name)))
+
+
+ROWS = {
+    "pe_sfdly_1": Cell(
+        name="pe_sfdly_1",
+        ports=("A", "Y", "VDD", "VSS"),
+        inputs=("A",),
+        functions={"Y": "A"},
+        lef="views/lef/{cell}.lef",
+    ),
+}
+
+# Kit cells, used as references for the characteriser
+KIT_CELLS = {
+    "sg13g2_dlygate4sd3_1": Cell(
+        name="sg13g2_dlygate4sd3_1",
+        ports=("X", "A", "VDD", "VSS"),
+        inputs=("A",),
+        functions={"X": "A"},
+        lef=KIT_LEF,
+        netlist=KIT_SPICE,
+    ),
+    "sg13g2_buf_1": Cell(
+        name="sg13g2_buf_1",
+        ports=("X", "A", "VDD", "VSS"),
+        inputs=("A",),
+        functions={"X": "A"},
+        lef=KIT_LEF,
+        netlist=KIT_SPICE,
+    ),
+}
+
+
+def cell(name):
+    found = ROWS.get(name) or KIT_CELLS.get(name)
+    if found is None:
+        known = ", ".join(sorted(ROWS) + sorted(KIT_CELLS))
+        raise CellError(f"{name} is not in the cell table (known: {known})")
+    return found
+
+
+def area(entry, lef=None):
+    """Area in um2 from the SIZE of the cell's MACRO in its LEF."""
+    path = Path(lef) if lef else entry.lef_path()
+    if not entry.lef and not lef:
+        raise CellError(f"{entry.name}: the cell table names no LEF, so its area is unknown")
+    if not path.is_file():
+        raise CellError(f"{entry.name}: no LEF at {path}, so its area is unknown (draw the layout and write its LEF, or give the area)")
+    text = path.read_text(errors="replace")
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(entry.name)}\s*$(.*?)^\s*END\s+{re.escape(entry.name)}\s*$", text, re.M | re.S)
+    if not macro:
+        raise CellError(f"{entry.name}: {path} has no MACRO {entry.name}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
+    if not size:
+        raise CellError(f"{entry.name}: MACRO {entry.name} in {path} has no SIZE")
+    try:
+        width, height = float(size[1]), float(size[2])
+    except ValueError:
+        raise CellError(f"{entry.name}: SIZE {size[1]} BY {size[2]} in {path} is not a pair of numbers") from None
+    if width <= 0 or height <= 0:
+        raise CellError(f"{entry.name}: SIZE {width} BY {height} in {path} is not a positive size")
+    return width * height

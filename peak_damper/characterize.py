@@ -1,0 +1,612 @@
+"""Liberty characteriser of the peak-damper rows, with ngspice and the kit's models."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from peak_damper import cells
+
+ROOT = cells.ROOT
+KIT = "ihp-sg13g2"
+LIMITS = ROOT / "signoff" / "peak_damper.limits.toml"
+WORK = ROOT / "build" / "characterize"
+
+# Kit template TIMING_DELAY_7x7ds1 and POWER_7x7ds1
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# Kit thresholds, as shares of the swing
+DELAY_SHARE = 0.5
+SLEW_LOWER = 0.2
+SLEW_UPPER = 0.8
+SLEW_DERATE = 1.0
+
+LEAD_NS = 0.1
+STEPS = 200
+SETTLED_SHARE = 0.02
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+EDGES = ("rise", "fall")
+FIELDS = ("delay", "slew", "supply", "input", "leakage", "input_leakage", "final")
+
+
+class CharacterizeError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    params: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Models:
+    header: str
+    spiceinit: str
+
+
+@dataclass(frozen=True)
+class Arc:
+    input: str
+    output: str
+    edge: str
+
+    @property
+    def name(self):
+        return f"{self.input}_{self.edge}_{self.output}_{self.edge}"
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float  # ns
+    load: float  # pF
+    delay: float  # ns
+    transition: float  # ns
+    energy: float  # pJ, internal
+    capacitance: float  # pF, input
+    leakage: float  # pW, in the state before the edge
+
+
+@dataclass
+class CellTables:
+    cell: cells.Cell
+    area: float
+    slews: tuple
+    loads: tuple
+    arcs: dict  # Arc: rows of Points, slew by load
+
+
+# Corners
+
+def load_corners(path=LIMITS):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharacterizeError(f"no limits file at {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterizeError(f"{path} is not valid TOML: {error}") from None
+    if data.get("kit") != KIT:
+        raise CharacterizeError(f"{path} names kit {data.get('kit')!r}, and the characteriser knows only {KIT}")
+    found = {}
+    for entry in data.get("corner", []):
+        name = entry.get("name")
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise CharacterizeError(f"{path}: corner {name or '?'} has no {', '.join(missing)}")
+        corner = Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                        entry.get("res", "typ"), entry.get("cap", "typ"), dict(entry.get("params", {})))
+        if corner.process not in PROCESSES:
+            raise CharacterizeError(f"{path}: corner {name} has process {corner.process!r}, not one of {', '.join(PROCESSES)}")
+        for part in ("res", "cap"):
+            if getattr(corner, part) not in PASSIVES:
+                raise CharacterizeError(f"{path}: corner {name} has {part} {getattr(corner, part)!r}, not one of {', '.join(PASSIVES)}")
+        if not corner.vdd > 0:
+            raise CharacterizeError(f"{path}: corner {name} has vdd {corner.vdd}, which is no supply")
+        found[name] = corner
+    if not found:
+        raise CharacterizeError(f"{path} has no [[corner]] table")
+    return found
+
+
+def pick_corners(names=None, path=LIMITS):
+    known = load_corners(path)
+    if not names:
+        return list(known.values())
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise CharacterizeError(f"no corner {', '.join(unknown)} in {path} (known: {', '.join(known)})")
+    return [known[name] for name in dict.fromkeys(names)]
+
+
+# Models
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, KIT).is_dir():
+        raise CharacterizeError(f"PDK_ROOT must point at a folder holding {KIT} (it is {root!r})")
+    return Path(root)
+
+
+def kit_models(corner):
+    spiceinit = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise CharacterizeError(f"no {spiceinit}")
+    header = [
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".lib cornerMOShv.lib mos_{corner.process}",
+        f".lib cornerRES.lib res_{corner.res}",
+        f".lib cornerCAP.lib cap_{corner.cap}",
+    ]
+    return Models("\n".join(header), spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
+
+
+# Grid
+
+def check_grid(slews, loads):
+    if not slews or not loads:
+        raise CharacterizeError("the grid needs at least one slew and one load")
+    for kind, values, index, unit in (("slew", slews, SLEWS_NS, "ns"), ("load", loads, LOADS_PF, "pF")):
+        for value in values:
+            if not math.isfinite(value) or not index[0] <= value <= index[-1]:
+                raise CharacterizeError(f"{kind} {value:g} {unit} is outside the table's range of {index[0]:g} to {index[-1]:g} {unit}")
+        if list(values) != sorted(set(values)):
+            raise CharacterizeError(f"the {kind}s {', '.join(map(str, values))} must rise and not repeat")
+
+
+def ramp_ns(slew):
+    """Full swing time of a straight ramp whose 20% to 80% time is slew."""
+    return slew / (SLEW_UPPER - SLEW_LOWER)
+
+
+def window_ns(entry, slew, load):
+    return LEAD_NS + ramp_ns(slew) + entry.settle_ns + entry.settle_ns_per_pf * load
+
+
+# Netlists
+
+def subckt_ports(netlist, name):
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
+    found = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.I | re.M)
+    if not found:
+        raise CharacterizeError(f"{netlist} has no .subckt {name}")
+    return [word for word in found[1].split() if "=" not in word]
+
+
+def check_netlist(entry, netlist):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacterizeError(f"netlist of {entry.name} not found: {netlist} (run signoff extract first, or pass --netlist)")
+    ports = subckt_ports(netlist, entry.name)
+    if [port.upper() for port in ports] != [port.upper() for port in entry.ports]:
+        raise CharacterizeError(f"{netlist}: .subckt {entry.name} has ports {' '.join(ports)}, "
+                                f"and the cell table has {' '.join(entry.ports)}")
+
+
+def check_cell(entry):
+    if len(entry.inputs) != 1:
+        raise CharacterizeError(f"{entry.name}: only single-input cells can be characterised so far")
+    for output, function in entry.functions.items():
+        if function.strip() not in entry.inputs:
+            raise CharacterizeError(f"{entry.name}: {output} = {function!r}, and only buffers (function equal to an input) can be characterised so far")
+    named = set(entry.inputs) | set(entry.outputs) | {entry.power, entry.ground}
+    if set(entry.ports) != named or len(entry.ports) != len(named):
+        raise CharacterizeError(f"{entry.name}: ports {' '.join(entry.ports)} do not match its pins and supplies")
+
+
+def arcs_of(entry):
+    return [Arc(entry.functions[output].strip(), output, edge) for output in entry.outputs for edge in EDGES]
+
+
+# Decks
+
+def node(port):
+    return port.lower()
+
+
+def source_points(vdd, slew, edge, stop):
+    start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    times = (0.0, LEAD_NS * 1e-9, (LEAD_NS + ramp_ns(slew)) * 1e-9, stop)
+    return " ".join(f"{at:.9g} {volts:.9g}" for at, volts in zip(times, (start, start, end, end)))
+
+
+def measures(arc, vdd, stop):
+    edge, out, supply = arc.edge, node(arc.output), "v_supply"
+    lower, upper = (SLEW_LOWER, SLEW_UPPER) if edge == "rise" else (SLEW_UPPER, SLEW_LOWER)
+    # ngspice finds no value at the very last time point, so the end is read just before it.
+    end = stop * (1 - 1e-6)
+    return [
+        f"meas tran delay trig v({node(arc.input)}) val={DELAY_SHARE * vdd:.9g} {edge}=1 targ v({out}) val={DELAY_SHARE * vdd:.9g} {edge}=1",
+        f"meas tran slew trig v({out}) val={lower * vdd:.9g} {edge}=1 targ v({out}) val={upper * vdd:.9g} {edge}=1",
+        f"meas tran supply integ i({supply}) from=0 to={end:.9g}",
+        f"meas tran input integ i(v_{node(arc.input)}) from=0 to={end:.9g}",
+        f"meas tran leakage find i({supply}) at=0",
+        f"meas tran input_leakage find i(v_{node(arc.input)}) at=0",
+        f"meas tran final find v({out}) at={end:.9g}",
+    ]
+
+
+def deck(entry, netlist, corner, models, arc, points):
+    vdd = corner.vdd
+    lines = [
+        f"* {entry.name} {arc.name} at {corner.name}",
+        models.header,
+        f".temp {corner.temp:g}",
+        f".option {OPTIONS}",
+        f'.include "{Path(netlist).resolve()}"',
+        f"v_supply {node(entry.power)} 0 {vdd:.9g}",
+        f"v_ground {node(entry.ground)} 0 0",
+    ]
+    stop = window_ns(entry, *points[0]) * 1e-9
+    for pin in entry.inputs:
+        lines.append(f"v_{node(pin)} {node(pin)} 0 pwl({source_points(vdd, points[0][0], arc.edge, stop)})")
+    for pin in entry.outputs:
+        lines.append(f"c_{node(pin)} {node(pin)} 0 {points[0][1] * 1e-12:.9g}")
+    lines.append(f"xdut {' '.join(map(node, entry.ports))} {entry.name}")
+    lines.append(".control")
+    for at, (slew, load) in enumerate(points):
+        stop = window_ns(entry, slew, load) * 1e-9
+        lines += [f"alter @v_{node(arc.input)}[pwl] = [ {source_points(vdd, slew, arc.edge, stop)} ]"]
+        lines += [f"alter c_{node(pin)} = {load * 1e-12:.9g}" for pin in entry.outputs]
+        lines += [f"tran {stop / STEPS:.6g} {stop:.9g}"]
+        lines += measures(arc, vdd, stop)
+        lines += [f'echo "point {at} ' + " ".join(f"$&{name}" for name in FIELDS) + '"', "destroy all"]
+    lines += ['echo "sweep done"', "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Runs
+
+def run_ngspice(folder, deck_text, spiceinit, timeout):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck_text)
+    (folder / ".spiceinit").write_text(spiceinit)
+    log = folder / "ngspice.log"
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "PDK": KIT, "SPICE_USERINIT_DIR": str(folder.resolve())}
+    try:
+        with log.open("w") as stream:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                  stdout=stream, stderr=subprocess.STDOUT, timeout=timeout)
+    except FileNotFoundError:
+        raise CharacterizeError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharacterizeError(f"ngspice timed out after {timeout:g} s; see {log}") from None
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise CharacterizeError(f"ngspice failed with exit code {done.returncode}{first_error(text)}; see {log}")
+    return text, log
+
+
+def first_error(text):
+    found = re.search(r"^\s*Error:?\s*(.*)$", text, re.M | re.I)
+    return f" ({found[1].strip()})" if found else ""
+
+
+def parse_points(text, points, log):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != "point":
+            continue
+        try:
+            values = [float(word) for word in words[2:]]
+        except ValueError:
+            continue
+        if len(values) == len(FIELDS) and all(map(math.isfinite, values)):
+            found[int(words[1])] = dict(zip(FIELDS, values))
+    if "sweep done" not in text:
+        raise CharacterizeError(f"ngspice stopped before the end of the sweep{first_error(text)}; see {log}")
+    missing = [at for at in range(len(points)) if at not in found]
+    if missing:
+        slew, load = points[missing[0]]
+        more = f" and {len(missing) - 1} more points" if len(missing) > 1 else ""
+        raise CharacterizeError(f"ngspice left slew {slew:g} ns, load {load:g} pF{more} unmeasured{first_error(text)}; see {log}")
+    return [found[at] for at in range(len(points))]
+
+
+def sweep(entry, netlist, corner, arc, points, folder, models=None, timeout=None):
+    """Points of one arc, each (slew ns, load pF), from one ngspice run."""
+    check_cell(entry)
+    check_netlist(entry, netlist)
+    check_grid(sorted({slew for slew, _ in points}), sorted({load for _, load in points}))
+    models = models or kit_models(corner)
+    timeout = timeout or 60 + 10 * len(points)
+    text, log = run_ngspice(folder, deck(entry, netlist, corner, models, arc, points), models.spiceinit, timeout)
+    vdd, results = corner.vdd, []
+    for (slew, load), found in zip(points, parse_points(text, points, log)):
+        target = vdd if arc.edge == "rise" else 0.0
+        if abs(found["final"] - target) > SETTLED_SHARE * vdd:
+            raise CharacterizeError(f"{arc.output} ends at {found['final']:.4g} V, not settled to {target:g} V, at slew {slew:g} ns, "
+                                    f"load {load:g} pF; give {entry.name} a longer settle time in the cell table; see {log}")
+        # Leakage is the standing current of the state before the edge. The load takes C*V*final from the supply on a rise.
+        end = window_ns(entry, slew, load) * 1e-9 * (1 - 1e-6)
+        drawn = -vdd * (found["supply"] - found["leakage"] * end)
+        charged = abs(found["input"] - found["input_leakage"] * end)
+        loaded = load * 1e-12 * vdd * found["final"] if arc.edge == "rise" else 0.0
+        results.append(Point(slew, load, found["delay"] * 1e9, found["slew"] / SLEW_DERATE * 1e9,
+                             (drawn - loaded) * 1e12, charged / vdd * 1e12, -vdd * found["leakage"] * 1e12))
+    return results
+
+
+@dataclass(eq=False)
+class Task:
+    entry: cells.Cell
+    netlist: Path
+    corner: Corner
+    arc: Arc
+    points: list
+    folder: Path
+    models: Models
+    timeout: float = None
+    seconds: float = 0.0
+
+    def run(self):
+        started = time.perf_counter()
+        try:
+            return sweep(self.entry, self.netlist, self.corner, self.arc, self.points, self.folder, self.models, self.timeout)
+        finally:
+            self.seconds = time.perf_counter() - started
+
+
+def run_tasks(tasks, jobs):
+    """{task: points}; the first failure stops what has not started and is raised with every other."""
+    results, errors = {}, []
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {pool.submit(task.run): task for task in tasks}
+        pending = set(futures)
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            for future in done:
+                task = futures[future]
+                try:
+                    results[task] = future.result()
+                except CharacterizeError as error:
+                    errors.append(f"{task.entry.name} {task.arc.name} at {task.corner.name}: {error}")
+            if errors:
+                for future in pending:
+                    future.cancel()
+    if errors:
+        raise CharacterizeError("\n".join(errors))
+    return results
+
+
+# Liberty
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def index_line(name, values):
+    return f'{name} ("{", ".join(map(number, values))}");'
+
+
+def table(kind, template, slews, loads, rows):
+    lines = [f"{kind} ({template}) {{", "  " + index_line("index_1", slews), "  " + index_line("index_2", loads), "  values ( \\"]
+    body = ['    "' + ", ".join(number(value) for value in row) + '"' for row in rows]
+    lines += [text + (", \\" if at < len(body) - 1 else " \\") for at, text in enumerate(body)]
+    return lines + ["  );", "}"]
+
+
+def indent(lines, depth):
+    return ["  " * depth + line if line else line for line in lines]
+
+
+def cell_group(tables):
+    entry, slews, loads = tables.cell, tables.slews, tables.loads
+    first = {arc: grid[0][0] for arc, grid in tables.arcs.items()}
+    states = {}
+    for arc, point in first.items():
+        states.setdefault(f"!{arc.input}" if arc.edge == "rise" else arc.input, point.leakage)
+    lines = [f"cell ({entry.name}) {{", f"  area : {number(tables.area)};",
+             f"  cell_leakage_power : {number(sum(states.values()) / len(states))};"]
+    for when, watts in states.items():
+        lines += ["  leakage_power () {", f"    value : {number(watts)};", f'    when : "{when}";', "  }"]
+    for pin in entry.inputs:
+        rise = next(point.capacitance for arc, point in first.items() if arc.input == pin and arc.edge == "rise")
+        fall = next(point.capacitance for arc, point in first.items() if arc.input == pin and arc.edge == "fall")
+        lines += [f"  pin ({pin}) {{", "    direction : input;", f"    max_transition : {number(slews[-1])};",
+                  f"    capacitance : {number((rise + fall) / 2)};", f"    rise_capacitance : {number(rise)};",
+                  f"    fall_capacitance : {number(fall)};", "  }"]
+    for pin in entry.outputs:
+        lines += [f"  pin ({pin}) {{", "    direction : output;", f'    function : "{entry.functions[pin]}";',
+                  f"    min_capacitance : {number(loads[0])};", f"    max_capacitance : {number(loads[-1])};"]
+        for related in entry.inputs:
+            edges = {arc.edge: grid for arc, grid in tables.arcs.items() if arc.output == pin and arc.input == related}
+            if not edges:
+                continue
+            timing = [f'related_pin : "{related}";', "timing_sense : positive_unate;", "timing_type : combinational;"]
+            for edge in EDGES:
+                grid = edges[edge]
+                timing += table(f"cell_{edge}", "TIMING_DELAY_7x7ds1", slews, loads, [[point.delay for point in row] for row in grid])
+                timing += table(f"{edge}_transition", "TIMING_DELAY_7x7ds1", slews, loads, [[point.transition for point in row] for row in grid])
+            power = [f'related_pin : "{related}";']
+            for edge in EDGES:
+                power += table(f"{edge}_power", "POWER_7x7ds1", slews, loads, [[point.energy for point in row] for row in edges[edge]])
+            lines += ["    timing () {", *indent(timing, 3), "    }", "    internal_power () {", *indent(power, 3), "    }"]
+        lines.append("  }")
+    return lines + ["}"]
+
+
+def liberty(corner, tables_list):
+    name = library_name(corner)
+    lines = [
+        f"library ({name}) {{",
+        '  comment : "peak-damper rows, characterised with ngspice";',
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.006;",
+        "  default_input_pin_cap : 0.006;",
+        "  default_leakage_power_density : 0;",
+        f"  default_max_capacitance : {number(LOADS_PF[-1])};",
+        f"  default_max_transition : {number(SLEWS_NS[-1])};",
+        "  default_output_pin_cap : 0;",
+        f"  input_threshold_pct_fall : {DELAY_SHARE * 100:g};",
+        f"  input_threshold_pct_rise : {DELAY_SHARE * 100:g};",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  output_threshold_pct_fall : {DELAY_SHARE * 100:g};",
+        f"  output_threshold_pct_rise : {DELAY_SHARE * 100:g};",
+        f"  slew_derate_from_library : {SLEW_DERATE:g};",
+        f"  slew_lower_threshold_pct_fall : {SLEW_LOWER * 100:g};",
+        f"  slew_lower_threshold_pct_rise : {SLEW_LOWER * 100:g};",
+        f"  slew_upper_threshold_pct_fall : {SLEW_UPPER * 100:g};",
+        f"  slew_upper_threshold_pct_rise : {SLEW_UPPER * 100:g};",
+        f"  operating_conditions ({corner.name}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+        "  lu_table_template (TIMING_DELAY_7x7ds1) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        "    " + index_line("index_1", SLEWS_NS),
+        "    " + index_line("index_2", LOADS_PF),
+        "  }",
+        "  power_lut_template (POWER_7x7ds1) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        "    " + index_line("index_1", SLEWS_NS),
+        "    " + index_line("index_2", LOADS_PF),
+        "  }",
+    ]
+    for tables in tables_list:
+        lines += indent(cell_group(tables), 1)
+    return "\n".join(lines + ["}"]) + "\n"
+
+
+def library_name(corner):
+    return f"peak_damper_rows_{corner.name}"
+
+
+# Whole libraries
+
+def characterize(cell_netlists, out, corners=None, jobs=None, work=WORK, limits=LIMITS, slews=SLEWS_NS, loads=LOADS_PF,
+                 models=None, areas=None, timeout=None, log=None):
+    """Write one Liberty per corner for the cells given as (name or Cell, netlist) pairs; {corner name: path}.
+
+    corners holds Corner objects or names of the limits file (default: all of them). models maps a Corner to its
+    Models (default: the kit's). areas maps a cell name to its area in um2, in place of its LEF.
+    """
+    check_grid(slews, loads)
+    if corners and all(isinstance(corner, Corner) for corner in corners):
+        corners = list(corners)
+    else:
+        corners = pick_corners(corners, limits)
+    entries = []
+    for given, netlist in cell_netlists:
+        entry = given if isinstance(given, cells.Cell) else lookup(given)
+        check_cell(entry)
+        check_netlist(entry, netlist)
+        area = (areas or {}).get(entry.name)
+        if area is None:
+            try:
+                area = cells.area(entry)
+            except cells.CellError as error:
+                raise CharacterizeError(str(error)) from None
+        entries.append((entry, Path(netlist), area))
+    if not entries:
+        raise CharacterizeError("no cell to characterise")
+    if len({entry.name for entry, _, _ in entries}) != len(entries):
+        raise CharacterizeError("a cell is given twice")
+
+    points = [(slew, load) for slew in slews for load in loads]
+    tasks = []
+    for corner in corners:
+        corner_models = models(corner) if models else kit_models(corner)
+        for entry, netlist, _ in entries:
+            for arc in arcs_of(entry):
+                folder = Path(work) / corner.name / entry.name / arc.name
+                tasks.append(Task(entry, netlist, corner, arc, points, folder, corner_models, timeout))
+    results = run_tasks(tasks, jobs or os.cpu_count() or 1)
+
+    out, written = Path(out), {}
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        tables_list = []
+        for entry, _, area in entries:
+            arcs = {}
+            for task in tasks:
+                if task.corner == corner and task.entry == entry:
+                    found = results[task]
+                    arcs[task.arc] = [found[row * len(loads):(row + 1) * len(loads)] for row in range(len(slews))]
+            tables_list.append(CellTables(entry, area, tuple(slews), tuple(loads), arcs))
+        path = out / f"{library_name(corner)}.lib"
+        partial = path.with_suffix(".lib.part")
+        partial.write_text(liberty(corner, tables_list))
+        partial.replace(path)
+        written[corner.name] = path
+        if log:
+            runs = [task for task in tasks if task.corner == corner]
+            log(f"{corner.name}: {len(runs)} ngspice runs, {sum(task.seconds for task in runs):.1f} s of ngspice, wrote {path}")
+    return written
+
+
+def lookup(name):
+    try:
+        return cells.cell(name)
+    except cells.CellError as error:
+        raise CharacterizeError(str(error)) from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m peak_damper.characterize",
+        description="Characterise row cells with ngspice and write build/lib/peak_damper_rows_<corner>.lib, one library per corner.",
+        epilog="Give --cell once for each cell. Give --netlist as often as --cell, in the same order, or not at all, "
+               "in which case each cell's extracted netlist build/extracted/<cell>.spice is used.")
+    parser.add_argument("--cell", action="append", required=True, help="cell of the cell table, repeatable")
+    parser.add_argument("--netlist", action="append", default=[], help="flat extracted netlist of the cell at the same place")
+    parser.add_argument("--out", default=str(ROOT / "build" / "lib"), help="folder of the Liberty files")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once (default: all cores)")
+    parser.add_argument("--corner", action="extend", nargs="+", default=[], help="corners of the limits file (default: all)")
+    parser.add_argument("--limits", default=str(LIMITS), help="TOML file with the [[corner]] tables")
+    parser.add_argument("--work", default=str(WORK), help="folder of the ngspice runs")
+    parser.add_argument("--timeout", type=float, help="seconds allowed for one ngspice run (default: 60 plus 10 per grid point)")
+    arguments = parser.parse_args(argv)
+    if arguments.netlist and len(arguments.netlist) != len(arguments.cell):
+        parser.error(f"{len(arguments.cell)} --cell and {len(arguments.netlist)} --netlist: give one netlist for each cell, or none")
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    try:
+        netlists = arguments.netlist or [lookup(name).netlist_path() for name in arguments.cell]
+        started = time.perf_counter()
+        corners = pick_corners(arguments.corner, arguments.limits)
+        characterize(list(zip(arguments.cell, netlists)), arguments.out, corners, arguments.jobs, arguments.work,
+                     arguments.limits, timeout=arguments.timeout, log=print)
+    except CharacterizeError as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        return 1
+    print(f"done in {time.perf_counter() - started:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
