@@ -1,0 +1,372 @@
+"""LEF abstract of a row cell, written from its GDS."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from peak_damper import kit
+
+TEMPLATE = kit.row_template()
+LAYERS = TEMPLATE.LAYERS
+
+# Manufacturing grid of sg13g2_tech.lef, in nm
+GRID_NM = 5
+
+# The site is written into every abstract as well, so that OpenROAD can read
+# it next to the tech LEF alone. Beside the kit LEF it only notes a duplicate.
+SITE_CLASS = "CORE"
+SITE_SYMMETRY = "Y"
+
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT"}
+ALLOWED_DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+
+# Routing layers written to OBS when the cell draws them
+OBSTRUCTION_LAYERS = ("Metal1", "Via1", "Metal2")
+LABEL_LAYERS = ("Metal1.text", "Metal1.pin")
+
+
+class LefError(RuntimeError):
+    pass
+
+
+@dataclass
+class Shape:
+    rects: list = field(default_factory=list)
+    polygons: list = field(default_factory=list)
+
+    def extend(self, other):
+        self.rects.extend(other.rects)
+        self.polygons.extend(other.polygons)
+
+
+@dataclass
+class PinAbstract:
+    name: str
+    direction: str
+    use: str
+    shape: Shape
+    gate_area: float = 0.0
+
+
+@dataclass
+class CellAbstract:
+    name: str
+    width: int
+    height: int
+    pins: dict
+    obstructions: dict
+
+
+def parse_pins(text):
+    """Turn 'A:INPUT,Y:OUTPUT' into a direction table."""
+    directions = {}
+    for item in filter(None, (part.strip() for part in (text or "").split(","))):
+        name, colon, direction = item.partition(":")
+        direction = direction.strip().upper()
+        if not colon or not name.strip() or direction not in ALLOWED_DIRECTIONS:
+            raise LefError(f"pin direction {item!r} is not NAME:INPUT, NAME:OUTPUT or NAME:INOUT")
+        directions[name.strip()] = direction
+    return directions
+
+
+# Geometry in nm
+
+def to_nm(value, dbu, where):
+    nm = value * dbu * 1000
+    if abs(nm - round(nm)) > 1e-6:
+        raise LefError(f"{where}: coordinate {value * dbu} um is off the 1 nm grid")
+    nm = round(nm)
+    if nm % GRID_NM:
+        raise LefError(f"{where}: coordinate {nm / 1000} um is off the {GRID_NM / 1000} um grid")
+    return nm
+
+
+def join_slabs(boxes):
+    """Join stacked boxes of equal x span into one."""
+    joined = []
+    for box in sorted(boxes, key=lambda item: (item[0], item[2], item[1])):
+        last = joined[-1] if joined else None
+        if last and last[0] == box[0] and last[2] == box[2] and last[3] == box[1]:
+            joined[-1] = (last[0], last[1], last[2], box[3])
+        else:
+            joined.append(box)
+    return joined
+
+
+def polygon_shape(polygon, dbu, where):
+    import klayout.db as db
+
+    def point_nm(point):
+        return to_nm(point.x, dbu, where), to_nm(point.y, dbu, where)
+
+    def box_nm(box):
+        return point_nm(box.p1) + point_nm(box.p2)
+
+    if polygon.is_box():
+        return Shape(rects=[box_nm(polygon.bbox())])
+    pieces = polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)
+    if all(piece.is_box() for piece in pieces):
+        return Shape(rects=join_slabs(box_nm(piece.bbox()) for piece in pieces))
+    if polygon.holes():
+        raise LefError(f"{where}: a non-Manhattan shape with holes cannot be written")
+    return Shape(polygons=[tuple(point_nm(point) for point in polygon.each_point_hull())])
+
+
+def format_um(nm):
+    text = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+# Extraction
+
+def layer_region(layout, cell, name):
+    import klayout.db as db
+
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def labels(layout, cell):
+    """Text labels on the Metal1 text and pin layers, as (name, point)."""
+    found = []
+    for name in LABEL_LAYERS:
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            continue
+        iterator = cell.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text():
+                text = shape.text.transformed(iterator.trans())
+                found.append((text.string.strip(), text.x, text.y))
+            iterator.next()
+    return sorted(set(found))
+
+
+def boundary(layout, cell, where):
+    region = layer_region(layout, cell, "prBoundary")
+    if region.is_empty():
+        layer = LAYERS["prBoundary"]
+        raise LefError(f"{where}: no prBoundary on layer {layer[0]}/{layer[1]}")
+    if region.count() != 1 or not next(iter(region.each())).is_box():
+        raise LefError(f"{where}: prBoundary is not a single rectangle")
+    box = region.bbox()
+    left, bottom = to_nm(box.left, layout.dbu, where), to_nm(box.bottom, layout.dbu, where)
+    width, height = to_nm(box.width(), layout.dbu, where), to_nm(box.height(), layout.dbu, where)
+    if (left, bottom) != (0, 0):
+        raise LefError(f"{where}: prBoundary starts at ({format_um(left)}, {format_um(bottom)}), "
+                       "not at the origin")
+    site = round(TEMPLATE.SITE_WIDTH * 1000)
+    if width % site:
+        raise LefError(f"{where}: width {format_um(width)} um is not a whole number of "
+                       f"{TEMPLATE.SITE_WIDTH} um sites")
+    if height != round(TEMPLATE.HEIGHT * 1000):
+        raise LefError(f"{where}: height {format_um(height)} um is not the row height "
+                       f"{TEMPLATE.HEIGHT} um")
+    return width, height
+
+
+def gate_area(layout, cell, pin_region):
+    """Gate area of the whole net behind an input pin, in um2.
+
+    The net is followed from the pin through poly contacts, poly and any
+    further Metal1, because poly can carry the net to gates that the pin's
+    own Metal1 never reaches.
+    """
+    metal = layer_region(layout, cell, "Metal1")
+    poly = layer_region(layout, cell, "GatPoly")
+    contacts = layer_region(layout, cell, "Cont").interacting(poly)
+    net_poly = poly.interacting(contacts.interacting(pin_region))
+    for _ in range(metal.count() + 1):
+        net_metal = (metal.interacting(contacts.interacting(net_poly)) + pin_region).merged()
+        grown_poly = poly.interacting(contacts.interacting(net_metal))
+        if grown_poly.count() == net_poly.count():
+            break
+        net_poly = grown_poly
+    gates = net_poly & layer_region(layout, cell, "Activ")
+    return gates.area() * layout.dbu * layout.dbu
+
+
+def check_rails(pins, width, height, where):
+    import klayout.db as db
+
+    half = round(TEMPLATE.RAIL_WIDTH * 500)
+    rails = {"VSS": db.Box(0, -half, width, half), "VDD": db.Box(0, height - half, width, height + half)}
+    for name, rail in rails.items():
+        covered = db.Region()
+        for rect in pins[name].shape.rects:
+            covered.insert(db.Box(*rect))
+        for points in pins[name].shape.polygons:
+            covered.insert(db.Polygon([db.Point(*point) for point in points]))
+        if not (db.Region(rail) - covered).is_empty():
+            raise LefError(f"{where}: {name} does not cover the rail "
+                           f"{' '.join(format_um(value) for value in (rail.left, rail.bottom, rail.right, rail.top))}")
+
+
+def extract(gds, cell_name, directions=None):
+    """Read one cell of a GDS into a CellAbstract, with coordinates in nm."""
+    import klayout.db as db
+
+    where = f"{gds}: cell {cell_name}"
+    try:
+        layout = kit.load_gds(gds)
+    except kit.KitError as error:
+        raise LefError(str(error)) from error
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise LefError(f"{gds}: no cell {cell_name}")
+    width, height = boundary(layout, cell, where)
+
+    table = dict(DIRECTIONS)
+    table.update(directions or {})
+    metal = layer_region(layout, cell, "Metal1")
+    pin_shapes = layer_region(layout, cell, "Metal1.pin")
+    if not (pin_shapes - metal).is_empty():
+        raise LefError(f"{where}: a Metal1 pin shape lies outside Metal1")
+    polygons = sorted(metal.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom,
+                                                         polygon.bbox().right, polygon.bbox().top))
+
+    # Label each connected Metal1 shape
+    owners = {}
+    for name, x, y in labels(layout, cell):
+        if not name or any(character.isspace() or character in ';#"' for character in name):
+            raise LefError(f"{where}: label {name!r} is no usable pin name")
+        point = db.Point(x, y)
+        hits = [index for index, polygon in enumerate(polygons) if polygon.inside(point)]
+        if not hits:
+            raise LefError(f"{where}: label {name} at ({x * layout.dbu:g}, {y * layout.dbu:g}) "
+                           "is over no Metal1")
+        for index in hits:
+            owner = owners.setdefault(index, name)
+            if owner != name:
+                raise LefError(f"{where}: labels {owner} and {name} are on one Metal1 shape")
+
+    pins = {}
+    for index, name in sorted(owners.items()):
+        if name in SUPPLIES:
+            direction, use = "INOUT", SUPPLIES[name]
+        elif name in table:
+            direction, use = table[name], "SIGNAL"
+        else:
+            raise LefError(f"{where}: no direction for pin {name}, give it with --pins {name}:INPUT")
+        if name not in pins:
+            pins[name] = PinAbstract(name, direction, use, Shape())
+        pins[name].shape.extend(polygon_shape(polygons[index], layout.dbu, f"{where}: pin {name}"))
+    for name in SUPPLIES:
+        if name not in pins:
+            raise LefError(f"{where}: no {name} label on Metal1")
+    unused = sorted(set(directions or {}) - set(pins))
+    if unused:
+        raise LefError(f"{where}: directions given for {', '.join(unused)}, which the cell does not label")
+    check_rails(pins, width, height, where)
+
+    for name, pin in pins.items():
+        if pin.use == "SIGNAL":
+            region = db.Region([polygons[index] for index, owner in owners.items() if owner == name])
+            pin.gate_area = gate_area(layout, cell, region)
+
+    obstructions = {}
+    free = [polygon for index, polygon in enumerate(polygons) if index not in owners]
+    for layer in OBSTRUCTION_LAYERS:
+        shapes = free if layer == "Metal1" else list(layer_region(layout, cell, layer).each())
+        shape = Shape()
+        for polygon in shapes:
+            shape.extend(polygon_shape(polygon, layout.dbu, f"{where}: {layer} obstruction"))
+        if shape.rects or shape.polygons:
+            obstructions[layer] = shape
+    return CellAbstract(cell_name, width, height, pins, obstructions)
+
+
+# Writing
+
+def geometry_lines(layer, shape, indent):
+    lines = [f"{indent}LAYER {layer} ;"]
+    for rect in sorted(shape.rects, key=lambda rect: (rect[1], rect[0], rect[3], rect[2])):
+        lines.append(f"{indent}  RECT {' '.join(format_um(value) for value in rect)} ;")
+    for points in sorted(shape.polygons):
+        flat = " ".join(f"{format_um(x)} {format_um(y)}" for x, y in points)
+        lines.append(f"{indent}  POLYGON {flat} ;")
+    return lines
+
+
+def format_area(area):
+    return f"{area:.4f}".rstrip("0").rstrip(".")
+
+
+def format_lef(abstract, source):
+    name = abstract.name
+    lines = [
+        f"# generated by peak_damper.lef from {source}; do not edit",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"SITE {TEMPLATE.SITE}",
+        f"  CLASS {SITE_CLASS} ;",
+        f"  SYMMETRY {SITE_SYMMETRY} ;",
+        f"  SIZE {format_um(round(TEMPLATE.SITE_WIDTH * 1000))} BY {format_um(abstract.height)} ;",
+        f"END {TEMPLATE.SITE}",
+        "",
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {format_um(abstract.width)} BY {format_um(abstract.height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {TEMPLATE.SITE} ;",
+    ]
+    for pin_name in sorted(abstract.pins):
+        pin = abstract.pins[pin_name]
+        lines += [f"  PIN {pin_name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
+        if pin.use in ("POWER", "GROUND"):
+            lines.append("    SHAPE ABUTMENT ;")
+        if pin.gate_area > 0:
+            lines += ["    ANTENNAMODEL OXIDE1 ;",
+                      f"      ANTENNAGATEAREA {format_area(pin.gate_area)} LAYER Metal1 ;"]
+        lines += ["    PORT", *geometry_lines("Metal1", pin.shape, "      "), "    END", f"  END {pin_name}"]
+    if abstract.obstructions:
+        lines.append("  OBS")
+        for layer in OBSTRUCTION_LAYERS:
+            if layer in abstract.obstructions:
+                lines += geometry_lines(layer, abstract.obstructions[layer], "    ")
+        lines.append("  END")
+    lines += [f"END {name}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def source_name(path):
+    path = Path(path)
+    if path.is_absolute() and path.is_relative_to(Path.cwd()):
+        return path.relative_to(Path.cwd()).as_posix()
+    return path.as_posix()
+
+
+def write_lef(gds, cell, out, directions=None):
+    text = format_lef(extract(gds, cell, directions), source_name(gds))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m peak_damper.lef",
+                                     description="Write the LEF abstract of a row cell from its GDS.")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--pins", default="", help="signal pin directions, such as A:INPUT,Y:OUTPUT")
+    arguments = parser.parse_args(argv)
+    try:
+        write_lef(arguments.gds, arguments.cell, arguments.out, parse_pins(arguments.pins))
+    except (LefError, kit.KitError) as error:
+        sys.exit(f"peak_damper.lef: {error}")
+
+
+if __name__ == "__main__":
+    main()
