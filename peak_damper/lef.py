@@ -84,16 +84,40 @@ def to_nm(value, dbu, where):
     return nm
 
 
-def join_slabs(boxes):
-    """Join stacked boxes of equal x span into one."""
-    joined = []
-    for box in sorted(boxes, key=lambda item: (item[0], item[2], item[1])):
-        last = joined[-1] if joined else None
-        if last and last[0] == box[0] and last[2] == box[2] and last[3] == box[1]:
-            joined[-1] = (last[0], last[1], last[2], box[3])
-        else:
-            joined.append(box)
-    return joined
+def covering_boxes(polygon):
+    """Cover a Manhattan polygon with boxes that may overlap, as the kit does.
+
+    Each horizontal slab is stretched up and down while it stays inside the
+    polygon, so a strap that meets a rail becomes one box instead of slivers.
+    """
+    import klayout.db as db
+
+    region = db.Region(polygon)
+    frame = polygon.bbox()
+    levels = sorted({point.y for point in polygon.each_point_hull()}
+                    | {point.y for hole in range(polygon.holes()) for point in polygon.each_point_hole(hole)})
+    slabs = []
+    for bottom, top in zip(levels, levels[1:]):
+        band = region & db.Region(db.Box(frame.left, bottom, frame.right, top))
+        slabs += [piece.bbox() for piece in band.merged().each()]
+
+    def inside(left, bottom, right, top):
+        return (db.Region(db.Box(left, bottom, right, top)) - region).is_empty()
+
+    boxes = set()
+    for slab in slabs:
+        bottom, top = slab.bottom, slab.top
+        for level in reversed([level for level in levels if level < bottom]):
+            if not inside(slab.left, level, slab.right, bottom):
+                break
+            bottom = level
+        for level in [level for level in levels if level > top]:
+            if not inside(slab.left, top, slab.right, level):
+                break
+            top = level
+        boxes.add(db.Box(slab.left, bottom, slab.right, top))
+    return [box for box in boxes
+            if not any(other != box and other.contains(box.p1) and other.contains(box.p2) for other in boxes)]
 
 
 def polygon_shape(polygon, dbu, where):
@@ -107,9 +131,8 @@ def polygon_shape(polygon, dbu, where):
 
     if polygon.is_box():
         return Shape(rects=[box_nm(polygon.bbox())])
-    pieces = polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)
-    if all(piece.is_box() for piece in pieces):
-        return Shape(rects=join_slabs(box_nm(piece.bbox()) for piece in pieces))
+    if all(piece.is_box() for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)):
+        return Shape(rects=[box_nm(box) for box in covering_boxes(polygon)])
     if polygon.holes():
         raise LefError(f"{where}: a non-Manhattan shape with holes cannot be written")
     return Shape(polygons=[tuple(point_nm(point) for point in polygon.each_point_hull())])
