@@ -1,0 +1,214 @@
+"""Small Liberty reader: groups, attributes and lookup tables."""
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TOKEN = re.compile(r'/\*.*?\*/|//[^\n]*|\\\r?\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+|\S', re.S)
+SLEW = "input_net_transition"
+LOAD = "total_output_net_capacitance"
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    arguments: list
+    line: int
+    attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+    path: Path = None
+
+    @property
+    def name(self):
+        return self.arguments[0] if self.arguments else ""
+
+    def children(self, kind, name=None):
+        return [group for group in self.groups if group.kind == kind and (name is None or group.name == name)]
+
+
+@dataclass
+class Table:
+    kind: str
+    slews: list
+    loads: list
+    values: list
+
+    def at(self, slew_index, load_index):
+        return self.values[slew_index][load_index]
+
+
+def unquote(token):
+    return token[1:-1] if token.startswith('"') else token
+
+
+class Parser:
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise LibertyError(f"{self.path}: no such Liberty file")
+        try:
+            text = self.path.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise LibertyError(f"{self.path}: cannot read Liberty: {error}") from error
+        self.tokens = []
+        line, counted = 1, 0
+        for match in TOKEN.finditer(text):
+            line += text.count("\n", counted, match.start())
+            counted = match.start()
+            token = match.group()
+            if token.startswith(("/*", "//", "\\")):
+                continue
+            if token == '"':
+                raise self.error("string is never closed", line)
+            self.tokens.append((token, line))
+        self.position = 0
+
+    def error(self, message, line=None):
+        if line is None:
+            line = self.tokens[max(self.position - 1, 0)][1] if self.tokens else 0
+        return LibertyError(f"{self.path}:{line}: {message}")
+
+    def peek(self, offset=0):
+        at = self.position + offset
+        return self.tokens[at] if at < len(self.tokens) else (None, None)
+
+    def take(self, context):
+        if self.position >= len(self.tokens):
+            raise self.error(f"file ends inside {context}")
+        self.position += 1
+        return self.tokens[self.position - 1]
+
+    def expect(self, wanted, context):
+        token, line = self.take(context)
+        if token != wanted:
+            raise self.error(f"expected '{wanted}' in {context}, found '{token}'", line)
+
+    def arguments(self, context):
+        values = []
+        self.expect("(", context)
+        while True:
+            token, line = self.take(context)
+            if token == ")":
+                return values
+            if token == ",":
+                continue
+            if token in "{}:;(":
+                raise self.error(f"unexpected '{token}' in the arguments of {context}", line)
+            values.append(unquote(token))
+
+    def statement(self, parent):
+        token, line = self.take(f"group {parent.kind}")
+        if token in "(){}:;,":
+            raise self.error(f"unexpected '{token}' in group {parent.kind}", line)
+        following, _ = self.peek()
+        if following == ":":
+            self.take(token)
+            words = []
+            while True:
+                word, word_line = self.peek()
+                if word is None or word == ";" or word == "}" or (words and word_line != line):
+                    break
+                if word in "(){:,":
+                    raise self.error(f"unexpected '{word}' in attribute {token}", word_line)
+                self.take(token)
+                words.append(unquote(word))
+            if self.peek()[0] == ";":
+                self.take(token)
+            if not words:
+                raise self.error(f"attribute {token} has no value", line)
+            parent.attributes[token] = " ".join(words)
+            return
+        if following != "(":
+            raise self.error(f"'{token}' is neither an attribute nor a group", line)
+        arguments = self.arguments(token)
+        if self.peek()[0] == "{":
+            self.take(token)
+            group = Group(token, arguments, line)
+            while self.peek()[0] != "}":
+                self.statement(group)
+            self.take(token)
+            parent.groups.append(group)
+            return
+        if self.peek()[0] == ";":
+            self.take(token)
+        parent.complex.setdefault(token, []).append(arguments)
+
+    def parse(self):
+        root = Group("file", [], 0)
+        while self.peek()[0] is not None:
+            self.statement(root)
+        libraries = root.children("library")
+        if len(libraries) != 1:
+            raise LibertyError(f"{self.path}: expected one library group, found {len(libraries)}")
+        return libraries[0]
+
+
+def read_liberty(path):
+    library = Parser(path).parse()
+    library.path = Path(path)
+    return library
+
+
+def cell(library, name):
+    found = library.children("cell", name)
+    if not found:
+        raise LibertyError(f"{library.path}: no cell {name}")
+    return found[0]
+
+
+def pin(cell_group, name):
+    found = cell_group.children("pin", name)
+    if not found:
+        raise LibertyError(f"cell {cell_group.name}: no pin {name}")
+    return found[0]
+
+
+def numbers(text, context, line):
+    try:
+        values = [float(item) for item in text.replace("\\", " ").split(",")]
+    except ValueError:
+        raise LibertyError(f"line {line}: {context}: {text!r} is not a list of numbers") from None
+    if not all(math.isfinite(value) for value in values):
+        raise LibertyError(f"line {line}: {context}: {text!r} holds a value that is not finite")
+    return values
+
+
+def table(library, timing, kind):
+    """One lookup table of a timing group, indexed [slew][load]."""
+    found = timing.children(kind)
+    if not found:
+        raise LibertyError(f"{library.path}:{timing.line}: timing group has no {kind} table")
+    group = found[0]
+    context = f"{library.path}:{group.line}: {kind}"
+    templates = [template for template in library.groups
+                 if template.kind == "lu_table_template" and template.name == group.name]
+    if not templates:
+        raise LibertyError(f"{context}: no lu_table_template {group.name}")
+    template = templates[0]
+    variables = [template.attributes.get("variable_1"), template.attributes.get("variable_2")]
+    if sorted(filter(None, variables)) != sorted([SLEW, LOAD]):
+        raise LibertyError(f"{context}: template {group.name} is not over {SLEW} and {LOAD}")
+
+    indexes = []
+    for key in ("index_1", "index_2"):
+        source = group if key in group.complex else template
+        if key not in source.complex or len(source.complex[key][0]) != 1:
+            raise LibertyError(f"{context}: no {key}")
+        indexes.append(numbers(source.complex[key][0][0], f"{kind} {key}", source.line))
+    if "values" not in group.complex:
+        raise LibertyError(f"{context}: no values")
+    rows = [numbers(row, f"{kind} values", group.line) for row in group.complex["values"][0]]
+    if len(rows) != len(indexes[0]) or any(len(row) != len(indexes[1]) for row in rows):
+        shape = f"{len(rows)} rows of {sorted({len(row) for row in rows})}"
+        raise LibertyError(f"{context}: values are {shape}, not {len(indexes[0])} by {len(indexes[1])}")
+
+    if variables[0] == SLEW:
+        return Table(kind, indexes[0], indexes[1], rows)
+    columns = [list(column) for column in zip(*rows)]
+    return Table(kind, indexes[1], indexes[0], columns)
