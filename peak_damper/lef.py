@@ -1,10 +1,11 @@
 """LEF abstract of a row cell, written from its GDS."""
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import klayout.db as db
 
 from peak_damper import kit
 
@@ -90,8 +91,6 @@ def covering_boxes(polygon):
     Each horizontal slab is stretched up and down while it stays inside the
     polygon, so a strap that meets a rail becomes one box instead of slivers.
     """
-    import klayout.db as db
-
     region = db.Region(polygon)
     frame = polygon.bbox()
     levels = sorted({point.y for point in polygon.each_point_hull()}
@@ -121,8 +120,6 @@ def covering_boxes(polygon):
 
 
 def polygon_shape(polygon, dbu, where):
-    import klayout.db as db
-
     def point_nm(point):
         return to_nm(point.x, dbu, where), to_nm(point.y, dbu, where)
 
@@ -146,8 +143,6 @@ def format_um(nm):
 # Extraction
 
 def layer_region(layout, cell, name):
-    import klayout.db as db
-
     index = layout.find_layer(*LAYERS[name])
     if index is None:
         return db.Region()
@@ -195,7 +190,7 @@ def boundary(layout, cell, where):
 
 
 def gate_area(layout, cell, pin_region):
-    """Gate area of the whole net behind an input pin, in um2.
+    """Gate area of the whole net behind a signal pin, in um2.
 
     The net is followed from the pin through poly contacts, poly and any
     further Metal1, because poly can carry the net to gates that the pin's
@@ -216,8 +211,6 @@ def gate_area(layout, cell, pin_region):
 
 
 def check_rails(pins, width, height, where):
-    import klayout.db as db
-
     half = round(TEMPLATE.RAIL_WIDTH * 500)
     rails = {"VSS": db.Box(0, -half, width, half), "VDD": db.Box(0, height - half, width, height + half)}
     for name, rail in rails.items():
@@ -233,8 +226,6 @@ def check_rails(pins, width, height, where):
 
 def extract(gds, cell_name, directions=None):
     """Read one cell of a GDS into a CellAbstract, with coordinates in nm."""
-    import klayout.db as db
-
     where = f"{gds}: cell {cell_name}"
     try:
         layout = kit.load_gds(gds)
