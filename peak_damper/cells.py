@@ -45,7 +45,7 @@ ROWS = {
         ports=("A", "Y", "VDD", "VSS"),
         inputs=("A",),
         functions={"Y": "A"},
-        lef="views/lef/{cell}.lef",
+        lef="build/lef/{cell}.lef",
     ),
 }
 

@@ -21,7 +21,7 @@ Four inverters in 8 sites (3.84 um by 3.78 um, 14.515 um2). Stages 2 and 3 have 
 | figure | pe_sfdly_1 | sg13g2_dlygate4sd3_1 |
 |---|---|---|
 | delay, mean of both edges, typical corner | 416.5 ps | 390.8 ps |
-| delay, slow corner | 667 ps | |
+| delay, slow corner | 668.7 ps | 614.4 ps |
 | supply energy of one rise and one fall, typical | 33.0 fJ | 50.1 fJ |
 | area | 14.515 um2 | 16.33 um2 |
 
@@ -42,7 +42,7 @@ The project uses these tools as installed on the machine. No package named in th
 | OpenSTA | 3.1.0 |
 | Icarus Verilog | 13.0 |
 | signoff | 1.6c |
-| Python | 3.11, with klayout and pytest |
+| Python | 3.11, with klayout, numpy and pytest |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
