@@ -10,7 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from peak_damper import kit
+from peak_damper import cells
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "peak_damper.limits.toml"
 
@@ -38,15 +38,11 @@ def area_rows(limits=LIMITS):
 
 
 def lef_area(lef_path, cell):
+    entry = cells.Cell(name=cell, ports=(), inputs=(), functions={}, lef=str(lef_path))
     try:
-        macros = kit.read_macros(lef_path)
-    except kit.KitError as error:
+        return round(cells.area(entry, lef_path), 6)
+    except cells.CellError as error:
         raise AreaError(str(error)) from None
-    macro = macros.get(cell)
-    if macro is None or len(macro.size) != 2:
-        raise AreaError(f"{lef_path}: no SIZE for MACRO {cell}")
-    width, height = macro.size
-    return round(width * height, 6)
 
 
 def judge(cells, lef_dir, limits=LIMITS):

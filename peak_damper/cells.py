@@ -1,9 +1,10 @@
 """Cell table of the peak-damper rows and of the kit cells we compare them with."""
 
 import os
-import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from peak_damper import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_LEF = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -85,17 +86,13 @@ def area(entry, lef=None):
         raise CellError(f"{entry.name}: the cell table names no LEF, so its area is unknown")
     if not path.is_file():
         raise CellError(f"{entry.name}: no LEF at {path}, so its area is unknown (draw the layout and write its LEF, or give the area)")
-    text = path.read_text(errors="replace")
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(entry.name)}\s*$(.*?)^\s*END\s+{re.escape(entry.name)}\s*$", text, re.M | re.S)
-    if not macro:
-        raise CellError(f"{entry.name}: {path} has no MACRO {entry.name}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
-    if not size:
-        raise CellError(f"{entry.name}: MACRO {entry.name} in {path} has no SIZE")
     try:
-        width, height = float(size[1]), float(size[2])
-    except ValueError:
-        raise CellError(f"{entry.name}: SIZE {size[1]} BY {size[2]} in {path} is not a pair of numbers") from None
+        macro = kit.read_macros(path).get(entry.name)
+    except kit.KitError as error:
+        raise CellError(f"{entry.name}: {error}") from None
+    if macro is None or len(macro.size) != 2:
+        raise CellError(f"{entry.name}: {path} has no SIZE for MACRO {entry.name}")
+    width, height = macro.size
     if width <= 0 or height <= 0:
         raise CellError(f"{entry.name}: SIZE {width} BY {height} in {path} is not a positive size")
     return width * height
