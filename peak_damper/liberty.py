@@ -9,6 +9,10 @@ TOKEN = re.compile(r'/\*.*?\*/|//[^\n]*|\\\r?\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s
 SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
 
+# Power templates name the slew input_transition_time.
+SLEWS = (SLEW, "input_transition_time")
+TEMPLATES = ("lu_table_template", "power_lut_template")
+
 
 class LibertyError(RuntimeError):
     pass
@@ -180,18 +184,19 @@ def numbers(text, context, line):
 
 
 def table(library, timing, kind):
-    """One lookup table of a timing group, indexed [slew][load]."""
+    """One lookup table of a timing or internal_power group, indexed [slew][load]."""
     found = timing.children(kind)
     if not found:
-        raise LibertyError(f"{library.path}:{timing.line}: timing group has no {kind} table")
+        raise LibertyError(f"{library.path}:{timing.line}: {timing.kind} group has no {kind} table")
     group = found[0]
     context = f"{library.path}:{group.line}: {kind}"
     templates = [template for template in library.groups
-                 if template.kind == "lu_table_template" and template.name == group.name]
+                 if template.kind in TEMPLATES and template.name == group.name]
     if not templates:
-        raise LibertyError(f"{context}: no lu_table_template {group.name}")
+        raise LibertyError(f"{context}: no lu_table_template or power_lut_template {group.name}")
     template = templates[0]
     variables = [template.attributes.get("variable_1"), template.attributes.get("variable_2")]
+    variables = [SLEW if variable in SLEWS else variable for variable in variables]
     if sorted(filter(None, variables)) != sorted([SLEW, LOAD]):
         raise LibertyError(f"{context}: template {group.name} is not over {SLEW} and {LOAD}")
 
