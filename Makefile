@@ -1,5 +1,5 @@
 # peak-damper build. Every view is made in build/, which sign-off judges, and
-# `make views` copies the ones that we commit into views/.
+# `make views` copies the ones that we commit into views/ and doc/datasheets/.
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -20,11 +20,12 @@ LEF := $(ROW_CELLS:%=build/lef/%.lef)
 EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/peak_damper_rows_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
+DATASHEETS := $(ROW_CELLS:%=build/datasheets/%.md)
 
-.PHONY: all cdl gds lef extract lib verilog views test clean
+.PHONY: all cdl gds lef extract lib verilog datasheets views test clean
 .DELETE_ON_ERROR:
 
-all: cdl gds lef extract lib verilog
+all: cdl gds lef extract lib verilog datasheets
 
 cdl: $(CDL)
 gds: $(GDS)
@@ -32,6 +33,7 @@ lef: $(LEF)
 extract: $(EXTRACTED)
 lib: $(LIBS)
 verilog: $(VERILOG)
+datasheets: $(DATASHEETS)
 
 build/cdl/%.cdl: xschem/%.sch xschem/xschemrc peak_damper/sizes.py peak_damper/netlist.py
 	$(PYTHON) -m peak_damper.netlist $* --out build/cdl
@@ -52,12 +54,18 @@ $(LIBS) &: $(EXTRACTED) $(LEF) peak_damper/cells.py peak_damper/characterize.py
 build/verilog/%.v: build/lib/peak_damper_rows_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py
 	$(PYTHON) -m peak_damper.verilog --lib $< --cell $* --out $@
 
+build/datasheets/%.md: $(LIBS) build/lef/%.lef peak_damper/datasheet.py peak_damper/liberty.py peak_damper/sizes.py \
+		peak_damper/kit.py peak_damper/verilog.py signoff/peak_damper.limits.toml
+	$(PYTHON) -m peak_damper.datasheet --cell $* --lib-dir build/lib --lef-dir build/lef --out $@
+
 views: all
 	mkdir -p views/cdl views/lef views/lib views/verilog
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
 	cp $(LIBS) views/lib/
 	cp $(VERILOG) views/verilog/
+	mkdir -p doc/datasheets
+	cp $(DATASHEETS) doc/datasheets/
 
 test:
 	$(PYTHON) -m pytest -q

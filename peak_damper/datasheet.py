@@ -1,0 +1,433 @@
+"""Markdown datasheet of a row cell, from its Liberty files, LEF and the size table."""
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from decimal import ROUND_HALF_UP, Decimal
+from pathlib import Path
+
+from peak_damper import kit, liberty, sizes, verilog
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "peak_damper.limits.toml"
+LIBRARY = "peak_damper_rows"
+
+# Grid points shown, all at the smallest input transition
+LOADS_PF = (0.001, 0.0234, 0.108)
+ENERGY_LOAD_PF = 0.0234
+
+# Units the figures are scaled from
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
+CAPACITANCE_UNIT = ["1", "pf"]
+
+THRESHOLDS = ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+
+DESCRIPTIONS = {
+    "pe_sfdly_1": "It is a unit delay made of four inverters in series, and the second and third "
+                  "stages have long channels to stretch the delay.",
+}
+
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    vddio: float
+
+
+# Inputs
+
+def read_corners(limits):
+    try:
+        spec = tomllib.loads(Path(limits).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read {limits}: {error}") from None
+    corners = []
+    for entry in spec.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                  float(entry["params"]["vddio"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise DatasheetError(f"{limits}: corner {entry.get('name', '?')} lacks a name, process, vdd, temp "
+                                 f"or params.vddio: {error!r}") from None
+    if not corners:
+        raise DatasheetError(f"{limits}: no [[corner]]")
+    return corners
+
+
+def attribute(group, name, where):
+    if name not in group.attributes:
+        raise DatasheetError(f"{where}: no {name}")
+    return group.attributes[name]
+
+
+def number(group, name, where):
+    text = attribute(group, name, where)
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {name} {text!r} is not finite")
+    return value
+
+
+def check_library(library, corner):
+    where = str(library.path)
+    for name, unit in UNITS.items():
+        if attribute(library, name, where).replace(" ", "") != unit:
+            raise DatasheetError(f"{where}: {name} is {library.attributes[name]!r}, not {unit!r}")
+    loads = library.complex.get("capacitive_load_unit", [[]])[0]
+    if [item.lower() for item in loads] != CAPACITANCE_UNIT:
+        raise DatasheetError(f"{where}: capacitive_load_unit is {loads}, not (1,pf)")
+    for name, wanted in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
+        value = number(library, name, where)
+        if not math.isclose(value, wanted, rel_tol=1e-9, abs_tol=1e-9):
+            raise DatasheetError(f"{where}: {name} is {value:g}, but corner {corner.name} has {wanted:g}")
+    thresholds = {}
+    for name in THRESHOLDS:
+        rise, fall = number(library, f"{name}_rise", where), number(library, f"{name}_fall", where)
+        if rise != fall:
+            raise DatasheetError(f"{where}: {name}_rise and {name}_fall differ, which the datasheet cannot state once")
+        thresholds[name] = rise
+    if number(library, "slew_derate_from_library", where) != 1:
+        raise DatasheetError(f"{where}: slew_derate_from_library is not 1, so the transitions are scaled")
+    return thresholds
+
+
+def grid_value(table, load, where):
+    slew = min(table.slews)
+    matches = [index for index, value in enumerate(table.loads) if math.isclose(value, load, rel_tol=1e-9)]
+    if not matches:
+        raise DatasheetError(f"{where}: {table.kind} has no load of {load:g} pF in its grid {table.loads}")
+    return slew, table.at(table.slews.index(slew), matches[0])
+
+
+def read_corner(lib_dir, corner, cell_name):
+    path = Path(lib_dir) / f"{LIBRARY}_{corner.name}.lib"
+    try:
+        library = liberty.read_liberty(path)
+        cell = liberty.cell(library, cell_name)
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    where = f"{path}: cell {cell_name}"
+    result = {
+        "path": path,
+        "thresholds": check_library(library, corner),
+        "area": number(cell, "area", where),
+        "mean_leakage": number(cell, "cell_leakage_power", where),
+        "pins": {},
+        "arcs": {},
+        "energy": {},
+        "leakage": {},
+    }
+
+    for group in cell.children("leakage_power"):
+        state = attribute(group, "when", f"{where}: leakage_power")
+        result["leakage"][state] = number(group, "value", f"{where}: leakage_power when {state}")
+
+    slews = set()
+    for pin in cell.children("pin"):
+        pin_where = f"{where}: pin {pin.name}"
+        direction = attribute(pin, "direction", pin_where)
+        capacitance = None
+        if direction == "input" or "capacitance" in pin.attributes:
+            capacitance = number(pin, "capacitance", pin_where)
+        result["pins"][pin.name] = {"direction": direction, "capacitance": capacitance,
+                                    "function": pin.attributes.get("function")}
+        for timing in pin.children("timing"):
+            related = attribute(timing, "related_pin", f"{pin_where}: timing")
+            if (related, pin.name) in result["arcs"]:
+                raise DatasheetError(f"{pin_where}: two timing groups from {related}, which one table cannot show")
+            tables = {}
+            for kind in TIMING_TABLES:
+                try:
+                    table = liberty.table(library, timing, kind)
+                except liberty.LibertyError as error:
+                    raise DatasheetError(str(error)) from None
+                tables[kind] = [grid_value(table, load, pin_where) for load in LOADS_PF]
+                slews.update(slew for slew, _ in tables[kind])
+            result["arcs"][(related, pin.name)] = tables
+        for power in pin.children("internal_power"):
+            related = attribute(power, "related_pin", f"{pin_where}: internal_power")
+            if (related, pin.name) in result["energy"]:
+                raise DatasheetError(f"{pin_where}: two internal_power groups from {related}, "
+                                     "which one table cannot show")
+            energies = {}
+            for kind in POWER_TABLES:
+                try:
+                    table = liberty.table(library, power, kind)
+                except liberty.LibertyError as error:
+                    raise DatasheetError(str(error)) from None
+                slew, energies[kind] = grid_value(table, ENERGY_LOAD_PF, pin_where)
+                slews.add(slew)
+            result["energy"][(related, pin.name)] = energies
+
+    if not result["arcs"]:
+        raise DatasheetError(f"{where}: no timing arc")
+    missing = set(result["arcs"]) - set(result["energy"])
+    if missing:
+        raise DatasheetError(f"{where}: no internal_power for the arcs {sorted(missing)}")
+    if len(slews) != 1:
+        raise DatasheetError(f"{where}: the tables start at different input transitions {sorted(slews)}")
+    result["slew"] = slews.pop()
+    return result
+
+
+def read_size(lef_dir, cell_name):
+    path = Path(lef_dir) / f"{cell_name}.lef"
+    try:
+        lef = kit.read_lef(path)
+    except kit.KitError as error:
+        raise DatasheetError(str(error)) from None
+    if cell_name not in lef.macros:
+        raise DatasheetError(f"{path}: no MACRO {cell_name}")
+    macro = lef.macros[cell_name]
+    if macro.site not in lef.sites:
+        raise DatasheetError(f"{path}: MACRO {cell_name} sits on SITE {macro.site or '(none)'}, "
+                             "which the file does not define")
+    site = lef.sites[macro.site]
+    width, height = macro.size
+    sites = width / site.width
+    if abs(sites - round(sites)) > 1e-6 or abs(height - site.height) > 1e-6:
+        raise DatasheetError(f"{path}: SIZE {width:g} BY {height:g} is not a whole number of "
+                             f"{site.name} sites of {site.width:g} by {site.height:g}")
+    return {"path": path, "macro": macro, "site": site.name, "sites": round(sites), "width": width, "height": height}
+
+
+def cell_devices(cell_name, devices):
+    prefix = f"{cell_name}."
+    rows = []
+    try:
+        for key in devices:
+            if key.startswith(prefix):
+                entry = sizes.device(key, devices)
+                rows.append((key[len(prefix):], entry["model"], entry["w"], entry["l"], entry["ng"]))
+    except sizes.SizeError as error:
+        raise DatasheetError(f"size table: {error}") from None
+    if not rows:
+        raise DatasheetError(f"size table: no device of {cell_name}")
+    return rows
+
+
+def gather(cell_name, lib_dir, lef_dir, limits=LIMITS, devices=None):
+    corners = read_corners(limits)
+    results = [read_corner(lib_dir, corner, cell_name) for corner in corners]
+    size = read_size(lef_dir, cell_name)
+    first = results[0]
+
+    # Corner agreement
+    for result in results[1:]:
+        where = f"{result['path']}: cell {cell_name}"
+        if {name: pin["direction"] for name, pin in result["pins"].items()} != \
+                {name: pin["direction"] for name, pin in first["pins"].items()}:
+            raise DatasheetError(f"{where}: pins differ from {first['path']}")
+        for check in ("arcs", "energy", "leakage"):
+            if set(result[check]) != set(first[check]):
+                raise DatasheetError(f"{where}: {check} entries differ from {first['path']}")
+        for check in ("area", "slew", "thresholds"):
+            if result[check] != first[check]:
+                raise DatasheetError(f"{where}: {check} differs from {first['path']}")
+
+    # Liberty against LEF
+    macro = size["macro"]
+    signals = {name: pin for name, pin in macro.pins.items() if pin.use.upper() not in ("POWER", "GROUND")}
+    if set(signals) != set(first["pins"]):
+        raise DatasheetError(f"{size['path']}: signal pins {sorted(signals)} differ from the Liberty pins "
+                             f"{sorted(first['pins'])}")
+    for name, pin in signals.items():
+        if pin.direction.lower() != first["pins"][name]["direction"]:
+            raise DatasheetError(f"{size['path']}: pin {name} is {pin.direction}, but "
+                                 f"{first['pins'][name]['direction']} in {first['path']}")
+    if not math.isclose(size["width"] * size["height"], first["area"], rel_tol=1e-6):
+        raise DatasheetError(f"{first['path']}: area {first['area']:g} is not the LEF size "
+                             f"{size['width']:g} by {size['height']:g}")
+
+    return {
+        "cell": cell_name,
+        "corners": corners,
+        "results": results,
+        "size": size,
+        "supplies": [(name, pin.direction.lower(), pin.use.lower()) for name, pin in macro.pins.items()
+                     if name not in signals],
+        "devices": cell_devices(cell_name, sizes.DEVICES if devices is None else devices),
+    }
+
+
+# Formatting
+
+def fixed(value, scale, places):
+    """Round half up from the decimal text of a value, so ties do not depend on binary floats."""
+    scaled = Decimal(repr(value)) * Decimal(scale)
+    rounded = scaled.quantize(Decimal(1).scaleb(-places), rounding=ROUND_HALF_UP)
+
+    # Drop the sign of a rounded zero, because a tiny negative energy would read -0.00.
+    return str(abs(rounded) if rounded == 0 else rounded)
+
+
+def plain(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".")
+
+
+def listing(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def row(cells):
+    return "| " + " | ".join(str(cell) for cell in cells) + " |"
+
+
+def table_lines(header, rows):
+    return [row(header), row(["---"] * len(header)), *(row(cells) for cells in rows)]
+
+
+def function_sentence(cell_name, pins):
+    inputs = [name for name, pin in pins.items() if pin["direction"] == "input"]
+    sentences = []
+    for name, pin in pins.items():
+        function = pin["function"]
+        if pin["direction"] != "output" or not function:
+            continue
+        try:
+            gate, source = verilog.gate_of(function, inputs, cell_name)
+        except verilog.VerilogError:
+            sentences.append(f"In {cell_name} the output {name} is the Liberty function `{function}` of the inputs.")
+            continue
+        if gate == "buf":
+            sentences.append(f"In {cell_name} the output {name} follows the input {source} "
+                             f"(Liberty function `{function}`).")
+        else:
+            sentences.append(f"In {cell_name} the output {name} is the inverse of the input {source} "
+                             f"(Liberty function `{function}`).")
+    return " ".join(sentences)
+
+
+def format_datasheet(data, sources):
+    cell_name = data["cell"]
+    corners, results, size = data["corners"], data["results"], data["size"]
+    first = results[0]
+    thresholds = first["thresholds"]
+    names = [corner.name for corner in corners]
+    libraries = [result["path"].name for result in results]
+    lines = [f"<!-- generated by peak_damper.datasheet from {sources}; do not edit -->", f"# {cell_name}", ""]
+
+    intro = function_sentence(cell_name, first["pins"])
+    if cell_name in DESCRIPTIONS:
+        intro += " " + DESCRIPTIONS[cell_name]
+    lines += [intro.strip(), ""]
+    lines += [f"Timing, energy, capacitance and leakage are read from the Liberty files {listing(libraries)}, "
+              "which `make lib` characterises with ngspice on the extracted netlist. The size is read from "
+              f"{size['path'].name} and the devices from the size table in peak_damper/sizes.py.", ""]
+
+    lines += ["## Corners", ""]
+    lines += table_lines(["Corner", "Process", "VDD (V)", "VDDIO (V)", "Temperature (C)", "Liberty"],
+                         [[corner.name, corner.process, f"{corner.vdd:g}", f"{corner.vddio:g}", f"{corner.temp:g}",
+                           library] for corner, library in zip(corners, libraries)])
+    lines.append("")
+
+    lines += ["## Pins", ""]
+    pin_rows = []
+    for name, pin in first["pins"].items():
+        capacitances = ["" if result["pins"][name]["capacitance"] is None
+                        else fixed(result["pins"][name]["capacitance"], 1000, 2) for result in results]
+        pin_rows.append([name, pin["direction"], "signal", *capacitances])
+    for name, direction, use in data["supplies"]:
+        pin_rows.append([name, direction, use, *[""] * len(results)])
+    lines += table_lines(["Pin", "Direction", "Use", *[f"C, {name} (fF)" for name in names]], pin_rows)
+    lines.append("")
+    if any("" in cells[3:] for cells in pin_rows):
+        lines += ["A blank capacitance means that the Liberty files give none for that pin.", ""]
+
+    lines += ["## Size", ""]
+    lines += [f"The cell is {size['sites']} sites of {size['site']} wide and one row high, {plain(size['width'])} um "
+              f"by {plain(size['height'])} um. Its area is {plain(first['area'])} um2.", ""]
+
+    lines += ["## Timing", ""]
+    lines += [f"Delay runs from {thresholds['input_threshold_pct']:g} % of the input swing to "
+              f"{thresholds['output_threshold_pct']:g} % of the output swing, and the output transition from "
+              f"{thresholds['slew_lower_threshold_pct']:g} % to {thresholds['slew_upper_threshold_pct']:g} %. "
+              f"Every entry is at an input transition of {first['slew']:g} ns, the smallest of the tables, and the "
+              "edge is that of the output.", ""]
+    for related, output in first["arcs"]:
+        timing_rows = []
+        for name, result in zip(names, results):
+            tables = result["arcs"][(related, output)]
+            for index, load in enumerate(LOADS_PF):
+                timing_rows.append([name, f"{load:g}",
+                                    *[fixed(tables[kind][index][1], 1000, 1) for kind in TIMING_TABLES]])
+        lines += [f"From {related} to {output}:", ""]
+        lines += table_lines(["Corner", "Load (pF)", "Rise delay (ps)", "Rise transition (ps)",
+                              "Fall delay (ps)", "Fall transition (ps)"], timing_rows)
+        lines.append("")
+
+    lines += ["## Energy", ""]
+    lines += ["The internal energy of one output edge leaves out the energy that charges the load. It is given "
+              f"at an input transition of {first['slew']:g} ns and a load of {ENERGY_LOAD_PF:g} pF.", ""]
+    energy_rows = []
+    for related, output in first["energy"]:
+        for name, result in zip(names, results):
+            energies = result["energy"][(related, output)]
+            energy_rows.append([f"{related} to {output}", name,
+                                *[fixed(energies[kind], 1000, 2) for kind in POWER_TABLES]])
+    lines += table_lines(["Arc", "Corner", "Rise (fJ)", "Fall (fJ)"], energy_rows)
+    lines.append("")
+
+    lines += ["## Leakage", ""]
+    leakage_rows = [[f"`{state}`", *[fixed(result["leakage"][state], 1, 1) for result in results]]
+                    for state in first["leakage"]]
+    leakage_rows.append(["mean", *[fixed(result["mean_leakage"], 1, 1) for result in results]])
+    lines += table_lines(["State", *[f"{name} (pW)" for name in names]], leakage_rows)
+    lines.append("")
+
+    lines += ["## Devices", ""]
+    lines += table_lines(["Device", "Model", "W (um)", "L (um)", "ng"],
+                         [[name, model, plain(width), plain(length), fingers]
+                          for name, model, width, length, fingers in data["devices"]])
+    lines.append("")
+    return "\n".join(lines)
+
+
+def limits_name(limits):
+    path = Path(limits).resolve()
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else verilog.source_name(limits)
+
+
+def write_datasheet(cell_name, lib_dir, lef_dir, out, limits=LIMITS, devices=None):
+    data = gather(cell_name, lib_dir, lef_dir, limits, devices)
+    sources = (f"{verilog.source_name(lib_dir)}, {verilog.source_name(lef_dir)}, peak_damper/sizes.py "
+               f"and {limits_name(limits)}")
+    text = format_datasheet(data, sources)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m peak_damper.datasheet",
+                                     description="Write the Markdown datasheet of a row cell.")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--lib-dir", required=True)
+    parser.add_argument("--lef-dir", required=True)
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        write_datasheet(arguments.cell, arguments.lib_dir, arguments.lef_dir, arguments.out, arguments.limits)
+    except DatasheetError as error:
+        sys.exit(f"peak_damper.datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main()
