@@ -231,8 +231,7 @@ def test_committed_datasheet_matches_the_build(tmp_path):
     inputs = [ROOT / "build" / "lib" / f"peak_damper_rows_{corner}.lib" for corner in (TYPICAL, SLOW)]
     inputs.append(ROOT / "build" / "lef" / "pe_sfdly_1.lef")
     missing = [str(path.relative_to(ROOT)) for path in inputs if not path.is_file()]
-    if missing:
-        pytest.skip(f"not built yet: {', '.join(missing)}")
+    assert not missing, f"run make first: {', '.join(missing)} not built"
     out = tmp_path / "pe_sfdly_1.md"
     command = [sys.executable, "-m", "peak_damper.datasheet", "--cell", "pe_sfdly_1", "--lib-dir", "build/lib",
                "--lef-dir", "build/lef", "--out", str(out)]
