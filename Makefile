@@ -1,5 +1,5 @@
 # peak-damper build. Every view is made in build/, which sign-off judges, and
-# `make views` copies the ones that we commit into views/ and doc/datasheets/.
+# `make views` copies the ones that we commit into views/ and doc/.
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -22,10 +22,10 @@ LIBS := $(CORNERS:%=build/lib/peak_damper_rows_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 DATASHEETS := $(ROW_CELLS:%=build/datasheets/%.md)
 
-.PHONY: all cdl gds lef extract lib verilog datasheets views test clean
+.PHONY: all cdl gds lef extract lib verilog datasheets area views test clean
 .DELETE_ON_ERROR:
 
-all: cdl gds lef extract lib verilog datasheets
+all: cdl gds lef extract lib verilog datasheets area
 
 cdl: $(CDL)
 gds: $(GDS)
@@ -34,6 +34,7 @@ extract: $(EXTRACTED)
 lib: $(LIBS)
 verilog: $(VERILOG)
 datasheets: $(DATASHEETS)
+area: build/area.md
 
 build/cdl/%.cdl: xschem/%.sch xschem/xschemrc peak_damper/sizes.py peak_damper/netlist.py
 	$(PYTHON) -m peak_damper.netlist $* --out build/cdl
@@ -58,6 +59,9 @@ build/datasheets/%.md: $(LIBS) build/lef/%.lef peak_damper/datasheet.py peak_dam
 		peak_damper/kit.py peak_damper/verilog.py signoff/peak_damper.limits.toml
 	$(PYTHON) -m peak_damper.datasheet --cell $* --lib-dir build/lib --lef-dir build/lef --out $@
 
+build/area.md: $(LEF) peak_damper/area.py peak_damper/kit.py signoff/peak_damper.limits.toml
+	$(PYTHON) -m peak_damper.area $(ROW_CELLS) --lef-dir build/lef --table $@
+
 views: all
 	mkdir -p views/cdl views/lef views/lib views/verilog
 	cp $(CDL) views/cdl/
@@ -66,6 +70,7 @@ views: all
 	cp $(VERILOG) views/verilog/
 	mkdir -p doc/datasheets
 	cp $(DATASHEETS) doc/datasheets/
+	cp build/area.md doc/area.md
 
 test:
 	$(PYTHON) -m pytest -q

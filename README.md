@@ -50,7 +50,7 @@ The project uses these tools as installed on the machine. No package named in th
 
 ```
 make          # every view of every cell into build/
-make views    # copy the views that we commit into views/
+make views    # copy the views that we commit into views/ and doc/
 make test     # the Python tests, then signoff run signoff/peak_damper.toml
 ```
 
@@ -62,9 +62,9 @@ The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specifi
 |---|---|
 | xschem/ | schematics, symbols and the xschemrc |
 | layout/ | klayout.db scripts and the row template |
-| peak_damper/ | the size table, the netlist, LEF, Liberty and Verilog writers |
+| peak_damper/ | the size table, the netlist, LEF, Liberty, Verilog, datasheet and area-table writers |
 | benches/ | ngspice decks that sign-off runs on the extracted cells |
 | views/ | committed CDL, LEF, Liberty and Verilog |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table |
+| doc/ | datasheets, the area table and the design review table |
 | tests/ | pytest tests, with tests/cases and tests/fixtures |
