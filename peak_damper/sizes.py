@@ -12,7 +12,10 @@ from pathlib import Path
 
 # Device entries are keyed "cell.device" and hold w and l in um, ng fingers.
 DEVICES = {
-    # pe_sfdly_1: a small input stage, two long-channel stages, an output stage
+    # pe_sfdly_1: a small input stage, two long-channel stages, an output stage.
+    # Stages 2 and 3 use one long device per side rather than a stack of two,
+    # because two PCell devices in series need a contact between them and no
+    # longer fit 8 sites. The 0.46 um length puts the delay at about 415 ps.
     "pe_sfdly_1.mn0": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
     "pe_sfdly_1.mp0": {"model": "sg13_lv_pmos", "w": 0.30, "l": 0.13, "ng": 1},
     "pe_sfdly_1.mn1": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.46, "ng": 1},

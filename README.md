@@ -27,7 +27,7 @@ Four inverters in 8 sites (3.84 um by 3.78 um, 14.515 um2). Stages 2 and 3 have 
 
 ## Tools
 
-The project uses these tools as installed on the machine. No package named in the plan was missing, so none is replaced.
+The project uses these tools as installed on the machine. Every tool that the library needs is present, so none is replaced by a nearest substitute.
 
 | tool | version |
 |---|---|
