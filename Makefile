@@ -43,7 +43,7 @@ build/gds/%.gds: layout/%.py layout/cells.py layout/row_template.py peak_damper/
 	@mkdir -p build/gds
 	klayout -zz -rd out=$@ -r layout/$*.py
 
-build/lef/%.lef: build/gds/%.gds peak_damper/lef.py peak_damper/kit.py
+build/lef/%.lef: build/gds/%.gds peak_damper/lef.py peak_damper/kit.py peak_damper/paths.py
 	$(PYTHON) -m peak_damper.lef --gds $< --cell $* --pins $(pins_$*) --out $@
 
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
@@ -52,7 +52,7 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 $(LIBS) &: $(EXTRACTED) $(LEF) peak_damper/cells.py peak_damper/characterize.py
 	$(PYTHON) -m peak_damper.characterize $(foreach cell,$(ROW_CELLS),--cell $(cell) --netlist build/extracted/$(cell).spice) --out build/lib --jobs $(JOBS)
 
-build/verilog/%.v: build/lib/peak_damper_rows_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py
+build/verilog/%.v: build/lib/peak_damper_rows_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py peak_damper/paths.py
 	$(PYTHON) -m peak_damper.verilog --lib $< --cell $* --out $@
 
 build/datasheets/%.md: $(LIBS) build/lef/%.lef peak_damper/datasheet.py peak_damper/liberty.py peak_damper/sizes.py \

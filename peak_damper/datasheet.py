@@ -3,12 +3,12 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
-from peak_damper import kit, liberty, sizes, verilog
+from peak_damper import characterize, kit, liberty, sizes, verilog
+from peak_damper.paths import source_name
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "peak_damper.limits.toml"
@@ -50,19 +50,14 @@ class Corner:
 
 def read_corners(limits):
     try:
-        spec = tomllib.loads(Path(limits).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"cannot read {limits}: {error}") from None
+        found = characterize.load_corners(limits)
+    except characterize.CharacterizeError as error:
+        raise DatasheetError(str(error)) from None
     corners = []
-    for entry in spec.get("corner", []):
-        try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                  float(entry["params"]["vddio"])))
-        except (KeyError, TypeError, ValueError) as error:
-            raise DatasheetError(f"{limits}: corner {entry.get('name', '?')} lacks a name, process, vdd, temp "
-                                 f"or params.vddio: {error!r}") from None
-    if not corners:
-        raise DatasheetError(f"{limits}: no [[corner]]")
+    for corner in found.values():
+        if "vddio" not in corner.params:
+            raise DatasheetError(f"{limits}: corner {corner.name} has no params.vddio")
+        corners.append(Corner(corner.name, corner.process, corner.vdd, corner.temp, float(corner.params["vddio"])))
     return corners
 
 
@@ -400,12 +395,12 @@ def format_datasheet(data, sources):
 
 def limits_name(limits):
     path = Path(limits).resolve()
-    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else verilog.source_name(limits)
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else source_name(limits)
 
 
 def write_datasheet(cell_name, lib_dir, lef_dir, out, limits=LIMITS, devices=None):
     data = gather(cell_name, lib_dir, lef_dir, limits, devices)
-    sources = (f"{verilog.source_name(lib_dir)}, {verilog.source_name(lef_dir)}, peak_damper/sizes.py "
+    sources = (f"{source_name(lib_dir)}, {source_name(lef_dir)}, peak_damper/sizes.py "
                f"and {limits_name(limits)}")
     text = format_datasheet(data, sources)
     out = Path(out)

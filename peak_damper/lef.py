@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from peak_damper import kit
+from peak_damper.paths import source_name
 
 TEMPLATE = kit.row_template()
 LAYERS = TEMPLATE.LAYERS
@@ -351,13 +352,6 @@ def format_lef(abstract, source):
         lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"
-
-
-def source_name(path):
-    path = Path(path)
-    if path.is_absolute() and path.is_relative_to(Path.cwd()):
-        return path.relative_to(Path.cwd()).as_posix()
-    return path.as_posix()
 
 
 def write_lef(gds, cell, out, directions=None):

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from peak_damper import liberty
+from peak_damper.paths import source_name
 
 # Delays are one table entry: the second slew and the second load of the
 # 7 by 7 grid, near a fanout-of-four point for our cells.
@@ -87,13 +88,6 @@ def describe(lib_path, cell_name, slew_index=SLEW_INDEX, load_index=LOAD_INDEX):
         "rise": rise.at(slew_index, load_index),
         "fall": fall.at(slew_index, load_index),
     }
-
-
-def source_name(path):
-    path = Path(path)
-    if path.is_absolute() and path.is_relative_to(Path.cwd()):
-        return path.relative_to(Path.cwd()).as_posix()
-    return path.as_posix()
 
 
 def format_verilog(cell, source):
