@@ -56,7 +56,7 @@ build/verilog/%.v: build/lib/peak_damper_rows_$(TYPICAL).lib peak_damper/verilog
 	$(PYTHON) -m peak_damper.verilog --lib $< --cell $* --out $@
 
 build/datasheets/%.md: $(LIBS) build/lef/%.lef peak_damper/datasheet.py peak_damper/liberty.py peak_damper/sizes.py \
-		peak_damper/kit.py peak_damper/verilog.py signoff/peak_damper.limits.toml
+		peak_damper/kit.py peak_damper/verilog.py peak_damper/characterize.py peak_damper/paths.py signoff/peak_damper.limits.toml
 	$(PYTHON) -m peak_damper.datasheet --cell $* --lib-dir build/lib --lef-dir build/lef --out $@
 
 build/area.md: $(LEF) peak_damper/area.py peak_damper/kit.py signoff/peak_damper.limits.toml
