@@ -8,8 +8,9 @@ from pathlib import Path
 from peak_damper import liberty
 from peak_damper.paths import source_name
 
-# Delays are one table entry: the second slew and the second load of the
-# 7 by 7 grid, near a fanout-of-four point for our cells.
+# Delays are one table entry, the second slew and the second load of the
+# 7 by 7 grid. The grid has no fanout-of-four load for our small cells, and
+# 0.0234 pF is the nearest entry above it (about 13 inputs of pe_sfdly_1).
 SLEW_INDEX = 1
 LOAD_INDEX = 1
 
