@@ -22,10 +22,15 @@ LIBS := $(CORNERS:%=build/lib/peak_damper_rows_%.lib)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 DATASHEETS := $(ROW_CELLS:%=build/datasheets/%.md)
 
-.PHONY: all cdl gds lef extract lib verilog datasheets area views test clean
+BLOCK := build/pe_port4
+ROUTED := $(BLOCK)/results/ihp-sg13g2/pe_port4/base/6_final.odb
+BLOCK_SOURCES := $(wildcard flow/pe_port4/*)
+ROUTED_NETLIST := $(BLOCK)/results/ihp-sg13g2/pe_port4/base/6_final.v
+
+.PHONY: all cdl gds lef extract lib verilog datasheets area block monitor views test clean
 .DELETE_ON_ERROR:
 
-all: cdl gds lef extract lib verilog datasheets area
+all: cdl gds lef extract lib verilog datasheets area block
 
 cdl: $(CDL)
 gds: $(GDS)
@@ -35,6 +40,7 @@ lib: $(LIBS)
 verilog: $(VERILOG)
 datasheets: $(DATASHEETS)
 area: build/area.md
+block: $(ROUTED)
 
 build/cdl/%.cdl: xschem/%.sch xschem/xschemrc peak_damper/sizes.py peak_damper/netlist.py
 	$(PYTHON) -m peak_damper.netlist $* --out build/cdl
@@ -61,6 +67,26 @@ build/datasheets/%.md: $(LIBS) build/lef/%.lef peak_damper/datasheet.py peak_dam
 
 build/area.md: $(LEF) peak_damper/area.py peak_damper/kit.py signoff/peak_damper.limits.toml
 	$(PYTHON) -m peak_damper.area $(ROW_CELLS) --lef-dir build/lef --table $@
+
+# Delay monitor of the routed port block
+monitor: build/pe_port4/monitor.txt
+
+build/pe_port4/monitor.txt: $(ROUTED_NETLIST) build/lib/peak_damper_rows_$(TYPICAL).lib build/verilog/pe_sfdly_1.v \
+		peak_damper/monitor.py peak_damper/liberty.py peak_damper/kit.py peak_damper/paths.py
+	$(PYTHON) -m peak_damper.monitor --netlist $< --lib build/lib/peak_damper_rows_$(TYPICAL).lib \
+		--verilog-view build/verilog/pe_sfdly_1.v --report $@
+
+# The flow starts afresh whenever a cell view or the configuration changes,
+# because its own rules do not see our files.
+$(ROUTED): $(BLOCK_SOURCES) $(LEF) $(GDS) $(LIBS)
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/pe_port4/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS) > $(BLOCK)/flow.log 2>&1 \
+		|| { tail -n 40 $(BLOCK)/flow.log; exit 1; }
+	tac $(BLOCK)/flow.log | sed '/^Log  *Elapsed/q' | tac
+
+$(ROUTED_NETLIST): $(ROUTED)
 
 views: all
 	mkdir -p views/cdl views/lef views/lib views/verilog

@@ -26,7 +26,15 @@ First review
      - high
      - set_dont_touch on every pe_* instance and on the monitor's kit cells
        before floorplanning, and the pe_* cells in DONT_USE_CELLS.
-     - pe_port4, not built yet. The routed check is pending.
+     - The routed check of ``signoff run`` on pe_port4, built by
+       flow/pe_port4 with keep.tcl setting set_dont_touch before
+       floorplanning: uses/pe_sfdly_1, DRC and LVS pass. The fault
+       block_without_dont_touch removes set_dont_touch from keep.tcl, and
+       routed:uses/pe_sfdly_1 then fails because the block holds no
+       pe_sfdly_1 (``signoff run --only faults`` of this change). A flow run
+       without the hook showed where they go: the resizer removed all three
+       cells of the monitor ring at global placement (RSZ-0026). The filters
+       and buffers join the block with their cells.
    * - 2
      - The 4:1 tap select delays only the tap path, so each threshold grows by
        about 140 ps and no stage delay meets all four windows.
