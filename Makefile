@@ -27,7 +27,7 @@ ROUTED := $(BLOCK)/results/ihp-sg13g2/pe_port4/base/6_final.odb
 BLOCK_SOURCES := $(wildcard flow/pe_port4/*)
 ROUTED_NETLIST := $(BLOCK)/results/ihp-sg13g2/pe_port4/base/6_final.v
 
-.PHONY: all cdl gds lef extract lib verilog datasheets area block monitor views test clean
+.PHONY: all cdl gds lef extract lib verilog datasheets area block monitor ring views test clean
 .DELETE_ON_ERROR:
 
 all: cdl gds lef extract lib verilog datasheets area block
@@ -75,6 +75,19 @@ build/pe_port4/monitor.txt: $(ROUTED_NETLIST) build/lib/peak_damper_rows_$(TYPIC
 		peak_damper/monitor.py peak_damper/liberty.py peak_damper/kit.py peak_damper/paths.py
 	$(PYTHON) -m peak_damper.monitor --netlist $< --lib build/lib/peak_damper_rows_$(TYPICAL).lib \
 		--verilog-view build/verilog/pe_sfdly_1.v --report $@
+
+# Delay monitor ring in ngspice from extracted cells, against the Liberty
+RING_KIT_CELLS := sg13g2_nand2_1 sg13g2_dfrbp_1
+
+ring: build/ring/report.txt
+
+build/ring/report.txt: build/extracted/pe_sfdly_1.spice $(RING_KIT_CELLS:%=build/extracted/%.spice) $(LIBS) \
+		peak_damper/ring.py peak_damper/characterize.py peak_damper/liberty.py peak_damper/kit.py signoff/peak_damper.limits.toml
+	$(PYTHON) -m peak_damper.ring --out $@
+
+# Kit cells have no layout of ours, so sign-off extracts them from the kit's GDS.
+build/extracted/sg13g2_%.spice:
+	signoff extract $(SIGNOFF_CONFIG) sg13g2_$*
 
 # The flow starts afresh whenever a cell view or the configuration changes,
 # because its own rules do not see our files.

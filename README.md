@@ -11,6 +11,7 @@ peak-damper is a cell library for IHP SG13G2 that carries a data bit off chip. A
 | pe_tbuf_8, pe_tbuf_16 | core row | tapered buffers | not built |
 | pe_iopad_ws, pe_iopad_plain | pad ring | wave-shaped and plain output pads | not built |
 | pe_vbgen, pe_clamp, pe_railfill, pe_ioslice_4 | pad ring | bias, rail clamp, rail fill, four-pad slice | not built |
+| pe_port4 | block | four-bit output port | first version routed |
 
 Everything that is not built or not met yet is a row of `signoff/pending`, which CI prints.
 
@@ -24,6 +25,25 @@ Four inverters in 8 sites (3.84 um by 3.78 um, 14.515 um2). Stages 2 and 3 have 
 | delay, slow corner | 668.7 ps | 614.4 ps |
 | supply energy of one rise and one fall, typical | 33.0 fJ | 50.1 fJ |
 | area | 14.515 um2 | 16.33 um2 |
+
+### pe_port4
+
+The first version of the port block holds kit flip-flops (sg13g2_dfrbp_1) for the four data bits, the two filter-select bits and the two bias-code bits, whose outputs go to block pins until the filters, buffers and pads exist. It also holds the delay monitor. A ring of three pe_sfdly_1 cells is closed by a kit sg13g2_nand2_1 whose other input is the enable mon_en, and a ripple of four kit flip-flops divides it by sixteen into mon_out.
+
+OpenROAD-flow-scripts places and routes the block from flow/pe_port4/ with our LEF, GDS and Liberty beside the kit's. The hook keep.tcl connects VDD and VSS and then sets dont_touch on every pe_* instance, every mon_* kit cell and the ring's nets before floorplanning, because the resizer treats our Y = A cells as buffers and removes them. The pe_* cells are in DONT_USE_CELLS, the clock tree is built for clk alone, the fill cells are sg13g2_fill_1 and sg13g2_fill_2, and the router's seed is fixed. The die is 170 um square with a 100 um core, which leaves room for the kit's TopMetal stripes and power ring.
+
+Three stages give a ring that the divider follows at the slow corner with a wide margin. A single stage would still work (a margin of 2.7 in the same bench), but three keep the first flip-flop's clock pulses far from its limits. Figures from `make ring`, ngspice on the extracted cells (three pe_sfdly_1, the NAND and the four flip-flops, without the routed wires):
+
+| figure | typical | slow |
+|---|---|---|
+| ring period, ngspice | 2.475 ns | 4.067 ns |
+| ring period, from the Liberty | 2.463 ns | 4.044 ns |
+| mon_out period | 39.60 ns | 65.07 ns |
+| shortest clock pulse at the first flip-flop | 1.208 ns | 1.985 ns |
+| the flip-flop's minimum pulse width, high and low | 0.144 and 0.163 ns | 0.239 and 0.273 ns |
+| least margin over the flip-flop's limits | 7.8 | 7.6 |
+
+`make monitor` simulates the routed netlist in Icarus Verilog with our Verilog view and compares mon_out's period with a hand calculation from the typical Liberty at the view's stated entry. It gave 47.664 ns against 47.625 ns. The view's delays are taken at 0.0234 pF, far above the ring's real load, so this period is longer than the ngspice one and checks the netlist and the division, not the speed.
 
 ## Tools
 
@@ -52,6 +72,9 @@ The project uses these tools as installed on the machine. Every tool that the li
 make          # every view of every cell into build/
 make views    # copy the views that we commit into views/ and doc/
 make test     # the Python tests, then signoff run signoff/peak_damper.toml
+make block    # place and route pe_port4 into build/pe_port4
+make monitor  # the delay monitor of the routed netlist in Icarus Verilog
+make ring     # the monitor ring in ngspice at both corners
 ```
 
 The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specification's and are never edited. CI runs `.ci/run`, which installs what the project needs and calls `make test` after the build.
@@ -64,6 +87,7 @@ The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specifi
 | layout/ | klayout.db scripts and the row template |
 | peak_damper/ | the size table, the netlist, LEF, Liberty, Verilog, datasheet and area-table writers |
 | benches/ | ngspice decks that sign-off runs on the extracted cells |
+| flow/pe_port4/ | the port block's RTL, flow configuration, SDC and floorplan hook |
 | views/ | committed CDL, LEF, Liberty and Verilog |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheets, the area table and the design review table |
