@@ -183,25 +183,23 @@ def numbers(text, context, line):
     return values
 
 
-def table(library, timing, kind):
-    """One lookup table of a timing or internal_power group, indexed [slew][load]."""
+def lookup(library, timing, kind, templates=TEMPLATES):
+    """Variables, indexes and rows of one table of a group, as written. A table over one variable is one row."""
     found = timing.children(kind)
     if not found:
         raise LibertyError(f"{library.path}:{timing.line}: {timing.kind} group has no {kind} table")
     group = found[0]
     context = f"{library.path}:{group.line}: {kind}"
-    templates = [template for template in library.groups
-                 if template.kind in TEMPLATES and template.name == group.name]
-    if not templates:
-        raise LibertyError(f"{context}: no lu_table_template or power_lut_template {group.name}")
-    template = templates[0]
-    variables = [template.attributes.get("variable_1"), template.attributes.get("variable_2")]
-    variables = [SLEW if variable in SLEWS else variable for variable in variables]
-    if sorted(filter(None, variables)) != sorted([SLEW, LOAD]):
-        raise LibertyError(f"{context}: template {group.name} is not over {SLEW} and {LOAD}")
+    matching = [template for template in library.groups if template.kind in templates and template.name == group.name]
+    if not matching:
+        raise LibertyError(f"{context}: no {' or '.join(templates)} {group.name}")
+    template = matching[0]
+    variables = [template.attributes[key] for key in ("variable_1", "variable_2") if key in template.attributes]
+    if not variables:
+        raise LibertyError(f"{context}: template {group.name} names no variable")
 
     indexes = []
-    for key in ("index_1", "index_2"):
+    for key in ("index_1", "index_2")[:len(variables)]:
         source = group if key in group.complex else template
         if key not in source.complex or len(source.complex[key][0]) != 1:
             raise LibertyError(f"{context}: no {key}")
@@ -209,10 +207,20 @@ def table(library, timing, kind):
     if "values" not in group.complex:
         raise LibertyError(f"{context}: no values")
     rows = [numbers(row, f"{kind} values", group.line) for row in group.complex["values"][0]]
-    if len(rows) != len(indexes[0]) or any(len(row) != len(indexes[1]) for row in rows):
-        shape = f"{len(rows)} rows of {sorted({len(row) for row in rows})}"
-        raise LibertyError(f"{context}: values are {shape}, not {len(indexes[0])} by {len(indexes[1])}")
+    shape = [len(indexes[0]), len(indexes[1])] if len(indexes) == 2 else [1, len(indexes[0])]
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        found_shape = f"{len(rows)} rows of {sorted({len(row) for row in rows})}"
+        raise LibertyError(f"{context}: values are {found_shape}, not {shape[0]} by {shape[1]}")
+    return variables, indexes, rows
 
+
+def table(library, timing, kind):
+    """One lookup table of a timing or internal_power group, indexed [slew][load]."""
+    variables, indexes, rows = lookup(library, timing, kind)
+    variables = [SLEW if variable in SLEWS else variable for variable in variables]
+    if sorted(variables) != sorted([SLEW, LOAD]):
+        raise LibertyError(f"{library.path}:{timing.children(kind)[0].line}: {kind}: "
+                           f"template {timing.children(kind)[0].name} is not over {SLEW} and {LOAD}")
     if variables[0] == SLEW:
         return Table(kind, indexes[0], indexes[1], rows)
     columns = [list(column) for column in zip(*rows)]

@@ -289,35 +289,13 @@ def delay(table, slew, load):
 
 def constraint(library, timing, kind, constrained, related=None):
     """Entry of a constraint table at the constrained and related pins' slews."""
-    found = timing.children(kind)
-    if not found:
-        raise RingError(f"{library.path}:{timing.line}: timing group has no {kind} table")
-    group = found[0]
-    where = f"{library.path}:{group.line}: {kind}"
-    templates = [template for template in library.groups
-                 if template.kind == "lu_table_template" and template.name == group.name]
-    if not templates:
-        raise RingError(f"{where}: no lu_table_template {group.name}")
-    template = templates[0]
+    variables, indexes, rows = liberty.lookup(library, timing, kind, templates=("lu_table_template",))
     wanted = {"constrained_pin_transition": constrained, "related_pin_transition": related}
-    variables = [template.attributes[key] for key in ("variable_1", "variable_2") if key in template.attributes]
-    if not variables or any(wanted.get(variable) is None for variable in variables):
-        raise RingError(f"{where}: template {group.name} is over {', '.join(variables) or 'nothing'}")
-
-    indexes = []
-    for key in ("index_1", "index_2")[:len(variables)]:
-        holder = group if key in group.complex else template
-        if key not in holder.complex:
-            raise RingError(f"{where}: no {key}")
-        indexes.append(liberty.numbers(holder.complex[key][0][0], f"{kind} {key}", holder.line))
-    if "values" not in group.complex:
-        raise RingError(f"{where}: no values")
-    rows = [liberty.numbers(row, f"{kind} values", group.line) for row in group.complex["values"][0]]
+    if any(wanted.get(variable) is None for variable in variables):
+        raise RingError(f"{library.path}:{timing.line}: {kind} is over {', '.join(variables)}")
     points = [wanted[variable] for variable in variables]
     if len(variables) == 1:
         rows, indexes, points = [[value] for value in rows[0]], [indexes[0], [0.0]], [points[0], 0.0]
-    if len(rows) != len(indexes[0]) or any(len(row) != len(indexes[1]) for row in rows):
-        raise RingError(f"{where}: values are not {len(indexes[0])} by {len(indexes[1])}")
     return interpolate(*indexes, rows, *points)
 
 

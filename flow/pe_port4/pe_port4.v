@@ -2,11 +2,12 @@
 // data, filter-select and bias-code bits are held in kit flip-flops whose
 // outputs go to block pins until the filters and pads exist. A ring of three
 // pe_sfdly_1 cells, closed by a NAND that enables it, runs freely and is
-// divided by sixteen in a ripple of four flip-flops, so mon_out has a period
-// of 32 times the ring's half period and tracks the unit delay.
+// divided by sixteen in a ripple of four flip-flops, so mon_out's period is
+// sixteen ring periods and tracks the unit delay (about 40 ns at the typical
+// corner and 65 ns at the slow one).
 //
-// Every cell is instantiated by name so that the flow keeps each one and the
-// ring's structure. The ring is combinational feedback on purpose.
+// Every cell is instantiated by name so that the flow's keep.tcl can hold
+// each one as written. The ring is combinational feedback on purpose.
 
 module pe_port4 (
     input  wire       clk,
