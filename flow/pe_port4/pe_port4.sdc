@@ -8,8 +8,9 @@ set_input_delay [expr {$clk_period * $io_share}] -clock clk [get_ports {rst_n d[
 set_output_delay [expr {$clk_period * $io_share}] -clock clk [get_ports {q[*] sel[*] code[*] mon_out}]
 
 # The monitor ring runs on its own. Its loop is cut at the enabling NAND, and
-# its period is bounded below by 2 ns, under the typical ring period of about
-# 2.5 ns, so that the first divider flip-flop is timed at a faster corner too.
+# its clock is given 2 ns, shorter than the 2.475 ns that ngspice gives for
+# the ring at the typical corner (make ring), so that the first divider
+# flip-flop is timed with some room.
 set_disable_timing -from B -to Y [get_cells mon_enable]
 create_clock -name monitor_ring -period 2.0 [get_pins mon_enable/Y]
 # Each divided clock names the ring as its source. A source at the previous
