@@ -32,7 +32,7 @@ The first version of the port block holds kit flip-flops (sg13g2_dfrbp_1) for th
 
 OpenROAD-flow-scripts places and routes the block from flow/pe_port4/ with our LEF, GDS and Liberty beside the kit's. The hook keep.tcl connects VDD and VSS and then sets dont_touch on every pe_* instance, every mon_* kit cell and the ring's nets before floorplanning, because the resizer treats our Y = A cells as buffers and removes them. The pe_* cells are in DONT_USE_CELLS, the clock tree is built for clk alone, the fill cells are sg13g2_fill_1 and sg13g2_fill_2, and the router's seed is fixed. The die is 170 um square with a 100 um core, which leaves room for the kit's TopMetal stripes and power ring.
 
-Three stages give a ring that the divider follows at the slow corner with a wide margin. A single stage would still work (a margin of 2.7 in the same bench), but three keep the first flip-flop's clock pulses far from its limits. Figures from `make ring`, ngspice on the extracted cells (three pe_sfdly_1, the NAND and the four flip-flops, without the routed wires):
+Three stages give a ring that the divider follows at the slow corner with a wide margin. A single stage would still work (a margin of 2.7 at the slow corner from `python3 -m peak_damper.ring --stages 1 --corner slow_1p08V_3p00V_125C`), but three keep the first flip-flop's clock pulses far from its limits. Figures from `make ring`, ngspice on the extracted cells (three pe_sfdly_1, the NAND and the four flip-flops, without the routed wires):
 
 | figure | typical | slow |
 |---|---|---|
