@@ -72,7 +72,7 @@ build/area.md: $(LEF) peak_damper/area.py peak_damper/kit.py signoff/peak_damper
 monitor: build/pe_port4/monitor.txt
 
 build/pe_port4/monitor.txt: $(ROUTED_NETLIST) build/lib/peak_damper_rows_$(TYPICAL).lib build/verilog/pe_sfdly_1.v \
-		peak_damper/monitor.py peak_damper/liberty.py peak_damper/kit.py peak_damper/paths.py
+		peak_damper/monitor.py peak_damper/verilog.py peak_damper/liberty.py peak_damper/kit.py peak_damper/paths.py
 	$(PYTHON) -m peak_damper.monitor --netlist $< --lib build/lib/peak_damper_rows_$(TYPICAL).lib \
 		--verilog-view build/verilog/pe_sfdly_1.v --report $@
 

@@ -206,7 +206,11 @@ def test_command_line_fails_on_a_miss_or_a_garbled_header(tmp_path, extra, view,
 
 def test_command_line_fails_on_a_stopped_ring(tmp_path):
     built()
-    netlist = CASES / "monitor_port_disabled.v"
+    # The RTL with the NAND's enable tied low
+    netlist = tmp_path / "pe_port4_disabled.v"
+    text = RTL.read_text()
+    assert text.count(".A(mon_en)") == 1
+    netlist.write_text(text.replace(".A(mon_en)", ".A(1'b0)"))
     arguments = ["--netlist", str(netlist), "--lib", str(LIB), "--verilog-view", str(VIEW), "--report", "monitor.txt"]
     result = command_line(arguments, tmp_path, os.environ["PATH"])
     assert result.returncode != 0
