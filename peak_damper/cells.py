@@ -21,6 +21,8 @@ class Cell:
     ports: tuple
     inputs: tuple
     functions: dict
+    # Static inputs, held at 0 or VDD through a whole run
+    sides: tuple = ()
     power: str = "VDD"
     ground: str = "VSS"
     lef: str = ""
@@ -47,6 +49,16 @@ ROWS = {
         inputs=("A",),
         functions={"Y": "A"},
         lef="build/lef/{cell}.lef",
+    ),
+    "pe_psf_4": Cell(
+        name="pe_psf_4",
+        ports=("A", "S0", "S1", "Y", "VDD", "VSS"),
+        inputs=("A",),
+        sides=("S0", "S1"),
+        functions={"Y": "A"},
+        lef="build/lef/{cell}.lef",
+        # Code 3 holds a rise back by up to about 3 ns at the slow corner, before the load adds its share.
+        settle_ns=5.0,
     ),
 }
 

@@ -38,6 +38,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 EDGES = ("rise", "fall")
 FIELDS = ("delay", "slew", "supply", "input", "leakage", "input_leakage", "final")
+TOGGLE_FIELDS = ("supply", "input", "leakage", "input_leakage")
 
 
 class CharacterizeError(RuntimeError):
@@ -66,10 +67,30 @@ class Arc:
     input: str
     output: str
     edge: str
+    state: tuple = ()  # (side input, 0 or 1) pairs in the cell's order
 
     @property
     def name(self):
-        return f"{self.input}_{self.edge}_{self.output}_{self.edge}"
+        levels = "".join(f"_{pin}_{level}" for pin, level in self.state)
+        return f"{self.input}_{self.edge}_{self.output}_{self.edge}{levels}"
+
+    @property
+    def when(self):
+        return state_when(self.state)
+
+    @property
+    def sdf_cond(self):
+        return " && ".join(f"{pin} == 1'b{level}" for pin, level in self.state)
+
+
+@dataclass(frozen=True)
+class Toggle:
+    """Both edges of a side input, with every other input low and the output open."""
+    input: str
+
+    @property
+    def name(self):
+        return f"{self.input}_toggle"
 
 
 @dataclass(frozen=True)
@@ -83,6 +104,14 @@ class Point:
     leakage: float  # pW, in the state before the edge
 
 
+@dataclass(frozen=True)
+class Switching:
+    slew: float  # ns
+    energy: float  # pJ, from the supply
+    capacitance: float  # pF
+    leakage: float  # pW, in the state before the edge
+
+
 @dataclass
 class CellTables:
     cell: cells.Cell
@@ -90,6 +119,7 @@ class CellTables:
     slews: tuple
     loads: tuple
     arcs: dict  # Arc: rows of Points, slew by load
+    toggles: dict = field(default_factory=dict)  # side input: {edge: Switching}
 
 
 # Corners
@@ -201,17 +231,48 @@ def check_netlist(entry, netlist):
 
 def check_cell(entry):
     if len(entry.inputs) != 1:
-        raise CharacterizeError(f"{entry.name}: only single-input cells can be characterised so far")
+        raise CharacterizeError(f"{entry.name}: only cells with one signal input, besides side inputs, can be characterised so far")
     for output, function in entry.functions.items():
         if function.strip() not in entry.inputs:
             raise CharacterizeError(f"{entry.name}: {output} = {function!r}, and only buffers (function equal to an input) can be characterised so far")
-    named = set(entry.inputs) | set(entry.outputs) | {entry.power, entry.ground}
+    for pin in entry.sides:
+        if pin in entry.inputs:
+            raise CharacterizeError(f"{entry.name}: {pin} is both a signal input and a side input")
+        if pin in entry.outputs or pin in (entry.power, entry.ground):
+            raise CharacterizeError(f"{entry.name}: side input {pin} is an output or a supply")
+        if pin not in entry.ports:
+            raise CharacterizeError(f"{entry.name}: side input {pin} is not a port (ports: {' '.join(entry.ports)})")
+    if len(set(entry.sides)) != len(entry.sides):
+        raise CharacterizeError(f"{entry.name}: side inputs {' '.join(entry.sides)} name a pin twice")
+    named = set(entry.inputs) | set(entry.sides) | set(entry.outputs) | {entry.power, entry.ground}
     if set(entry.ports) != named or len(entry.ports) != len(named):
         raise CharacterizeError(f"{entry.name}: ports {' '.join(entry.ports)} do not match its pins and supplies")
 
 
+def check_arc(entry, arc):
+    if entry.functions.get(arc.output, "").strip() != arc.input or arc.edge not in EDGES:
+        raise CharacterizeError(f"{entry.name}: {arc.name} is not an arc of the cell")
+    held = [pin for pin, _ in arc.state]
+    if held != list(entry.sides):
+        raise CharacterizeError(f"{entry.name}: {arc.name} holds {' '.join(held) or 'no side input'}, "
+                                f"and the cell's side inputs are {' '.join(entry.sides) or 'none'}")
+    for pin, level in arc.state:
+        if level not in (0, 1):
+            raise CharacterizeError(f"{entry.name}: {arc.name} holds {pin} at {level!r}, which is neither 0 nor 1")
+
+
+def states_of(entry):
+    """Every setting of the side inputs, by code, the first side input being the low bit."""
+    return [tuple((pin, code >> bit & 1) for bit, pin in enumerate(entry.sides)) for code in range(2 ** len(entry.sides))]
+
+
+def state_when(state):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in state)
+
+
 def arcs_of(entry):
-    return [Arc(entry.functions[output].strip(), output, edge) for output in entry.outputs for edge in EDGES]
+    return [Arc(entry.functions[output].strip(), output, edge, state)
+            for output in entry.outputs for state in states_of(entry) for edge in EDGES]
 
 
 # Decks
@@ -256,6 +317,8 @@ def deck(entry, netlist, corner, models, arc, points):
     stop = window_ns(entry, *points[0]) * 1e-9
     for pin in entry.inputs:
         lines.append(f"v_{node(pin)} {node(pin)} 0 pwl({source_points(vdd, points[0][0], arc.edge, stop)})")
+    for pin, level in arc.state:
+        lines.append(f"v_{node(pin)} {node(pin)} 0 {level * vdd:.9g}")
     for pin in entry.outputs:
         lines.append(f"c_{node(pin)} {node(pin)} 0 {points[0][1] * 1e-12:.9g}")
     lines.append(f"xdut {' '.join(map(node, entry.ports))} {entry.name}")
@@ -267,6 +330,40 @@ def deck(entry, netlist, corner, models, arc, points):
         lines += [f"tran {stop / STEPS:.6g} {stop:.9g}"]
         lines += measures(arc, vdd, stop)
         lines += [f'echo "point {at} ' + " ".join(f"$&{name}" for name in FIELDS) + '"', "destroy all"]
+    lines += ['echo "sweep done"', "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def toggle_deck(entry, netlist, corner, models, toggle, slew):
+    vdd, pin = corner.vdd, toggle.input
+    stop = window_ns(entry, slew, 0.0) * 1e-9
+    end = stop * (1 - 1e-6)
+    lines = [
+        f"* {entry.name} {toggle.name} at {corner.name}",
+        models.header,
+        f".temp {corner.temp:g}",
+        f".option {OPTIONS}",
+        f'.include "{Path(netlist).resolve()}"',
+        f"v_supply {node(entry.power)} 0 {vdd:.9g}",
+        f"v_ground {node(entry.ground)} 0 0",
+    ]
+    for other in entry.inputs + entry.sides:
+        if other != pin:
+            lines.append(f"v_{node(other)} {node(other)} 0 0")
+    lines.append(f"v_{node(pin)} {node(pin)} 0 pwl({source_points(vdd, slew, EDGES[0], stop)})")
+    lines.append(f"xdut {' '.join(map(node, entry.ports))} {entry.name}")
+    lines.append(".control")
+    for at, edge in enumerate(EDGES):
+        lines += [
+            f"alter @v_{node(pin)}[pwl] = [ {source_points(vdd, slew, edge, stop)} ]",
+            f"tran {stop / STEPS:.6g} {stop:.9g}",
+            f"meas tran supply integ i(v_supply) from=0 to={end:.9g}",
+            f"meas tran input integ i(v_{node(pin)}) from=0 to={end:.9g}",
+            "meas tran leakage find i(v_supply) at=0",
+            f"meas tran input_leakage find i(v_{node(pin)}) at=0",
+            f'echo "point {at} ' + " ".join(f"$&{name}" for name in TOGGLE_FIELDS) + '"',
+            "destroy all",
+        ]
     lines += ['echo "sweep done"', "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -301,7 +398,7 @@ def first_error(text):
     return f" ({found[1].strip()})" if found else ""
 
 
-def parse_points(text, points, log):
+def parse_points(text, points, log, fields=FIELDS):
     found = {}
     for line in text.splitlines():
         words = line.split()
@@ -311,8 +408,8 @@ def parse_points(text, points, log):
             values = [float(word) for word in words[2:]]
         except ValueError:
             continue
-        if len(values) == len(FIELDS) and all(map(math.isfinite, values)):
-            found[int(words[1])] = dict(zip(FIELDS, values))
+        if len(values) == len(fields) and all(map(math.isfinite, values)):
+            found[int(words[1])] = dict(zip(fields, values))
     if "sweep done" not in text:
         raise CharacterizeError(f"ngspice stopped before the end of the sweep{first_error(text)}; see {log}")
     missing = [at for at in range(len(points)) if at not in found]
@@ -326,6 +423,7 @@ def parse_points(text, points, log):
 def sweep(entry, netlist, corner, arc, points, folder, models=None, timeout=None):
     """Points of one arc, each (slew ns, load pF), from one ngspice run."""
     check_cell(entry)
+    check_arc(entry, arc)
     check_netlist(entry, netlist)
     check_grid(sorted({slew for slew, _ in points}), sorted({load for _, load in points}))
     models = models or kit_models(corner)
@@ -347,6 +445,25 @@ def sweep(entry, netlist, corner, arc, points, folder, models=None, timeout=None
     return results
 
 
+def toggle(entry, netlist, corner, side, slew, folder, models=None, timeout=None):
+    """{edge: Switching} of one side input, from one ngspice run at one slew and no load."""
+    check_cell(entry)
+    if side.input not in entry.sides:
+        raise CharacterizeError(f"{entry.name}: {side.input} is not a side input (side inputs: {' '.join(entry.sides) or 'none'})")
+    check_netlist(entry, netlist)
+    check_grid([slew], [LOADS_PF[0]])
+    models = models or kit_models(corner)
+    timeout = timeout or 60 + 10 * len(EDGES)
+    text, log = run_ngspice(folder, toggle_deck(entry, netlist, corner, models, side, slew), models.spiceinit, timeout)
+    vdd, results = corner.vdd, {}
+    end = window_ns(entry, slew, 0.0) * 1e-9 * (1 - 1e-6)
+    for edge, found in zip(EDGES, parse_points(text, [(slew, 0.0)] * len(EDGES), log, TOGGLE_FIELDS)):
+        drawn = -vdd * (found["supply"] - found["leakage"] * end)
+        charged = abs(found["input"] - found["input_leakage"] * end)
+        results[edge] = Switching(slew, drawn * 1e12, charged / vdd * 1e12, -vdd * found["leakage"] * 1e12)
+    return results
+
+
 @dataclass(eq=False)
 class Task:
     entry: cells.Cell
@@ -362,6 +479,8 @@ class Task:
     def run(self):
         started = time.perf_counter()
         try:
+            if isinstance(self.arc, Toggle):
+                return toggle(self.entry, self.netlist, self.corner, self.arc, self.points[0][0], self.folder, self.models, self.timeout)
             return sweep(self.entry, self.netlist, self.corner, self.arc, self.points, self.folder, self.models, self.timeout)
         finally:
             self.seconds = time.perf_counter() - started
@@ -410,37 +529,89 @@ def indent(lines, depth):
     return ["  " * depth + line if line else line for line in lines]
 
 
+def check_tables(tables):
+    """Refuse to write a cell that misses an arc of some state or a run of a side input."""
+    entry = tables.cell
+    expected = arcs_of(entry)
+    for arc in expected:
+        if arc not in tables.arcs:
+            raise CharacterizeError(f"{entry.name}: no {arc.name} run, so the Liberty would miss the arc "
+                                    f"from {arc.input} to {arc.output} when {arc.when or 'always'}")
+    for arc in tables.arcs:
+        if arc not in expected:
+            raise CharacterizeError(f"{entry.name}: {arc.name} is not an arc of the cell")
+    for pin in entry.sides:
+        missing = [edge for edge in EDGES if edge not in tables.toggles.get(pin, {})]
+        if missing:
+            raise CharacterizeError(f"{entry.name}: no {' or '.join(missing)} edge of side input {pin}, "
+                                    "so its capacitance is unknown")
+    for pin in tables.toggles:
+        if pin not in entry.sides:
+            raise CharacterizeError(f"{entry.name}: {pin} is not a side input")
+
+
+def scalar(kind, value):
+    return [f"{kind} (scalar) {{", f'  values ("{number(value)}");', "}"]
+
+
 def cell_group(tables):
+    check_tables(tables)
     entry, slews, loads = tables.cell, tables.slews, tables.loads
     first = {arc: grid[0][0] for arc, grid in tables.arcs.items()}
+
+    # Leakage of every state measured before an edge, arcs first
     states = {}
     for arc, point in first.items():
-        states.setdefault(f"!{arc.input}" if arc.edge == "rise" else arc.input, point.leakage)
+        held = ((arc.input, 0 if arc.edge == "rise" else 1),) + arc.state
+        states.setdefault(state_when(held), point.leakage)
+    for pin, edges in tables.toggles.items():
+        for edge, switching in edges.items():
+            held = [(other, 0) for other in entry.inputs] + [(side, int(side == pin and edge == "fall")) for side in entry.sides]
+            states.setdefault(state_when(held), switching.leakage)
     lines = [f"cell ({entry.name}) {{", f"  area : {number(tables.area)};",
              f"  cell_leakage_power : {number(sum(states.values()) / len(states))};"]
-    for when, watts in states.items():
-        lines += ["  leakage_power () {", f"    value : {number(watts)};", f'    when : "{when}";', "  }"]
-    for pin in entry.inputs:
-        rise = next(point.capacitance for arc, point in first.items() if arc.input == pin and arc.edge == "rise")
-        fall = next(point.capacitance for arc, point in first.items() if arc.input == pin and arc.edge == "fall")
+    for text, watts in states.items():
+        lines += ["  leakage_power () {", f"    value : {number(watts)};", f'    when : "{text}";', "  }"]
+
+    # Input pins in port order. A data pin takes the largest capacitance over the states.
+    for pin in [port for port in entry.ports if port in entry.inputs or port in entry.sides]:
+        if pin in entry.sides:
+            rise, fall = (tables.toggles[pin][edge].capacitance for edge in EDGES)
+        else:
+            rise = max(point.capacitance for arc, point in first.items() if arc.input == pin and arc.edge == "rise")
+            fall = max(point.capacitance for arc, point in first.items() if arc.input == pin and arc.edge == "fall")
         lines += [f"  pin ({pin}) {{", "    direction : input;", f"    max_transition : {number(slews[-1])};",
                   f"    capacitance : {number((rise + fall) / 2)};", f"    rise_capacitance : {number(rise)};",
-                  f"    fall_capacitance : {number(fall)};", "  }"]
+                  f"    fall_capacitance : {number(fall)};"]
+        if pin in entry.sides:
+            power = []
+            for edge in EDGES:
+                power += scalar(f"{edge}_power", tables.toggles[pin][edge].energy)
+            lines += ["    internal_power () {", *indent(power, 3), "    }"]
+        lines.append("  }")
+
     for pin in entry.outputs:
         lines += [f"  pin ({pin}) {{", "    direction : output;", f'    function : "{entry.functions[pin]}";',
                   f"    min_capacitance : {number(loads[0])};", f"    max_capacitance : {number(loads[-1])};"]
-        for related in entry.inputs:
-            edges = {arc.edge: grid for arc, grid in tables.arcs.items() if arc.output == pin and arc.input == related}
-            if not edges:
-                continue
-            timing = [f'related_pin : "{related}";', "timing_sense : positive_unate;", "timing_type : combinational;"]
+        related = entry.functions[pin].strip()
+        for state in states_of(entry):
+            grids = {edge: tables.arcs[Arc(related, pin, edge, state)] for edge in EDGES}
+            condition = Arc(related, pin, EDGES[0], state)
+            timing = [f'related_pin : "{related}";']
+            if state:
+                timing.append(f'sdf_cond : "{condition.sdf_cond}";')
+            timing += ["timing_sense : positive_unate;", "timing_type : combinational;"]
+            if state:
+                timing.append(f'when : "{condition.when}";')
             for edge in EDGES:
-                grid = edges[edge]
+                grid = grids[edge]
                 timing += table(f"cell_{edge}", "TIMING_DELAY_7x7ds1", slews, loads, [[point.delay for point in row] for row in grid])
                 timing += table(f"{edge}_transition", "TIMING_DELAY_7x7ds1", slews, loads, [[point.transition for point in row] for row in grid])
             power = [f'related_pin : "{related}";']
+            if state:
+                power.append(f'when : "{condition.when}";')
             for edge in EDGES:
-                power += table(f"{edge}_power", "POWER_7x7ds1", slews, loads, [[point.energy for point in row] for row in edges[edge]])
+                power += table(f"{edge}_power", "POWER_7x7ds1", slews, loads, [[point.energy for point in row] for row in grids[edge]])
             lines += ["    timing () {", *indent(timing, 3), "    }", "    internal_power () {", *indent(power, 3), "    }"]
         lines.append("  }")
     return lines + ["}"]
@@ -547,6 +718,10 @@ def characterize(cell_netlists, out, corners=None, jobs=None, work=WORK, limits=
             for arc in arcs_of(entry):
                 folder = Path(work) / corner.name / entry.name / arc.name
                 tasks.append(Task(entry, netlist, corner, arc, points, folder, corner_models, timeout))
+            for pin in entry.sides:
+                side = Toggle(pin)
+                folder = Path(work) / corner.name / entry.name / side.name
+                tasks.append(Task(entry, netlist, corner, side, [(slews[0], loads[0])], folder, corner_models, timeout))
     results = run_tasks(tasks, jobs or os.cpu_count() or 1)
 
     out, written = Path(out), {}
@@ -554,12 +729,15 @@ def characterize(cell_netlists, out, corners=None, jobs=None, work=WORK, limits=
     for corner in corners:
         tables_list = []
         for entry, _, area in entries:
-            arcs = {}
+            arcs, toggles = {}, {}
             for task in tasks:
                 if task.corner == corner and task.entry == entry:
                     found = results[task]
-                    arcs[task.arc] = [found[row * len(loads):(row + 1) * len(loads)] for row in range(len(slews))]
-            tables_list.append(CellTables(entry, area, tuple(slews), tuple(loads), arcs))
+                    if isinstance(task.arc, Toggle):
+                        toggles[task.arc.input] = found
+                    else:
+                        arcs[task.arc] = [found[row * len(loads):(row + 1) * len(loads)] for row in range(len(slews))]
+            tables_list.append(CellTables(entry, area, tuple(slews), tuple(loads), arcs, toggles))
         path = out / f"{library_name(corner)}.lib"
         partial = path.with_suffix(".lib.part")
         partial.write_text(liberty(corner, tables_list))

@@ -27,6 +27,9 @@ THRESHOLDS = ("input_threshold_pct", "output_threshold_pct", "slew_lower_thresho
 DESCRIPTIONS = {
     "pe_sfdly_1": "It is a unit delay made of four inverters in series, and the second and third "
                   "stages have long channels to stretch the delay.",
+    "pe_psf_4": "It is a positive spike filter. A high pulse on A reaches Y only if it lasts longer than the "
+                "filter time that the code selects, nominally 450, 900, 1350 or 1800 ps for codes 0 to 3. A rise "
+                "on A is therefore delayed by about the filter time, while a fall passes at once.",
 }
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -109,6 +112,38 @@ def grid_value(table, load, where):
     return slew, table.at(table.slews.index(slew), matches[0])
 
 
+def switching_energy(library, power, kind, where):
+    """Energy of an input pin's own edge, from a scalar table or the smallest slew of a table over slew."""
+    try:
+        variables, indexes, rows = liberty.lookup(library, power, kind)
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    if not variables:
+        return rows[0][0]
+    if variables != ["input_transition_time"]:
+        raise DatasheetError(f"{where}: {kind} is over {', '.join(variables)}, not over the input transition alone")
+    return rows[0][indexes[0].index(min(indexes[0]))]
+
+
+def state_code(group, settings, where):
+    """Code of the state that a timing or internal_power group holds the setting pins in, or None without settings."""
+    if not settings:
+        return None
+    if "when" not in group.attributes:
+        raise DatasheetError(f"{where}: no when, though {listing(settings)} select the timing")
+    try:
+        state = liberty.levels(group.attributes["when"], settings, where)
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    if set(state) != set(settings):
+        raise DatasheetError(f"{where}: when {group.attributes['when']!r} does not set every one of {listing(settings)}")
+    return sum(state[name] << bit for bit, name in enumerate(settings))
+
+
+def state_label(code, settings):
+    return "" if code is None else liberty.when_of(liberty.states(settings)[code])
+
+
 def read_corner(lib_dir, corner, cell_name):
     path = Path(lib_dir) / f"{LIBRARY}_{corner.name}.lib"
     try:
@@ -126,11 +161,18 @@ def read_corner(lib_dir, corner, cell_name):
         "arcs": {},
         "energy": {},
         "leakage": {},
+        "switching": {},
     }
 
     for group in cell.children("leakage_power"):
         state = attribute(group, "when", f"{where}: leakage_power")
         result["leakage"][state] = number(group, "value", f"{where}: leakage_power when {state}")
+
+    # Inputs that time no output are setting pins, which only select the state of the arcs.
+    timed = {timing.attributes.get("related_pin") for pin in cell.children("pin") for timing in pin.children("timing")}
+    settings = [pin.name for pin in cell.children("pin")
+                if pin.attributes.get("direction") == "input" and pin.name not in timed]
+    result["settings"] = settings
 
     slews = set()
     for pin in cell.children("pin"):
@@ -143,8 +185,10 @@ def read_corner(lib_dir, corner, cell_name):
                                     "function": pin.attributes.get("function")}
         for timing in pin.children("timing"):
             related = attribute(timing, "related_pin", f"{pin_where}: timing")
-            if (related, pin.name) in result["arcs"]:
-                raise DatasheetError(f"{pin_where}: two timing groups from {related}, which one table cannot show")
+            code = state_code(timing, settings, f"{pin_where}: timing from {related}")
+            if (related, pin.name, code) in result["arcs"]:
+                state = f" when {state_label(code, settings)}" if settings else ""
+                raise DatasheetError(f"{pin_where}: two timing groups from {related}{state}, which one table cannot show")
             tables = {}
             for kind in TIMING_TABLES:
                 try:
@@ -153,11 +197,19 @@ def read_corner(lib_dir, corner, cell_name):
                     raise DatasheetError(str(error)) from None
                 tables[kind] = [grid_value(table, load, pin_where) for load in LOADS_PF]
                 slews.update(slew for slew, _ in tables[kind])
-            result["arcs"][(related, pin.name)] = tables
+            result["arcs"][(related, pin.name, code)] = tables
         for power in pin.children("internal_power"):
+            if pin.name in settings and "related_pin" not in power.attributes:
+                if pin.name in result["switching"]:
+                    raise DatasheetError(f"{pin_where}: two internal_power groups, which one table cannot show")
+                result["switching"][pin.name] = {kind: switching_energy(library, power, kind, pin_where)
+                                                 for kind in POWER_TABLES}
+                continue
             related = attribute(power, "related_pin", f"{pin_where}: internal_power")
-            if (related, pin.name) in result["energy"]:
-                raise DatasheetError(f"{pin_where}: two internal_power groups from {related}, "
+            code = state_code(power, settings, f"{pin_where}: internal_power from {related}")
+            if (related, pin.name, code) in result["energy"]:
+                state = f" when {state_label(code, settings)}" if settings else ""
+                raise DatasheetError(f"{pin_where}: two internal_power groups from {related}{state}, "
                                      "which one table cannot show")
             energies = {}
             for kind in POWER_TABLES:
@@ -167,13 +219,18 @@ def read_corner(lib_dir, corner, cell_name):
                     raise DatasheetError(str(error)) from None
                 slew, energies[kind] = grid_value(table, ENERGY_LOAD_PF, pin_where)
                 slews.add(slew)
-            result["energy"][(related, pin.name)] = energies
+            result["energy"][(related, pin.name, code)] = energies
 
     if not result["arcs"]:
         raise DatasheetError(f"{where}: no timing arc")
-    missing = set(result["arcs"]) - set(result["energy"])
-    if missing:
-        raise DatasheetError(f"{where}: no internal_power for the arcs {sorted(missing)}")
+    codes = list(range(2 ** len(settings))) if settings else [None]
+    for related, output in dict.fromkeys((related, output) for related, output, _ in result["arcs"]):
+        for code in codes:
+            state = f" when {state_label(code, settings)}" if settings else ""
+            if (related, output, code) not in result["arcs"]:
+                raise DatasheetError(f"{where}: pin {output} has no timing from {related}{state}")
+            if (related, output, code) not in result["energy"]:
+                raise DatasheetError(f"{where}: pin {output} has no internal_power from {related}{state}")
     if len(slews) != 1:
         raise DatasheetError(f"{where}: the tables start at different input transitions {sorted(slews)}")
     result["slew"] = slews.pop()
@@ -228,7 +285,7 @@ def gather(cell_name, lib_dir, lef_dir, limits=LIMITS, devices=None):
         if {name: pin["direction"] for name, pin in result["pins"].items()} != \
                 {name: pin["direction"] for name, pin in first["pins"].items()}:
             raise DatasheetError(f"{where}: pins differ from {first['path']}")
-        for check in ("arcs", "energy", "leakage"):
+        for check in ("arcs", "energy", "leakage", "switching"):
             if set(result[check]) != set(first[check]):
                 raise DatasheetError(f"{where}: {check} entries differ from {first['path']}")
         for check in ("area", "slew", "thresholds"):
@@ -317,10 +374,16 @@ def format_datasheet(data, sources):
     libraries = [result["path"].name for result in results]
     lines = [f"<!-- generated by peak_damper.datasheet from {sources}; do not edit -->", f"# {cell_name}", ""]
 
+    settings = first["settings"]
     intro = function_sentence(cell_name, first["pins"])
     if cell_name in DESCRIPTIONS:
         intro += " " + DESCRIPTIONS[cell_name]
     lines += [intro.strip(), ""]
+    if settings:
+        code = " + ".join(f"{2 ** bit} {name}" if bit else name for bit, name in reversed(list(enumerate(settings))))
+        lines += [f"The setting {'pins' if len(settings) > 1 else 'pin'} {listing(settings)} "
+                  f"{'are' if len(settings) > 1 else 'is'} static. The code {code} selects the timing and the "
+                  "energy of the arcs, which are given for every code below.", ""]
     lines += [f"Timing, energy, capacitance and leakage are read from the Liberty files {listing(libraries)}, "
               "which `make lib` characterises with ngspice on the extracted netlist. The size is read from "
               f"{size['path'].name} and the devices from the size table in peak_damper/sizes.py.", ""]
@@ -336,7 +399,7 @@ def format_datasheet(data, sources):
     for name, pin in first["pins"].items():
         capacitances = ["" if result["pins"][name]["capacitance"] is None
                         else fixed(result["pins"][name]["capacitance"], 1000, 2) for result in results]
-        pin_rows.append([name, pin["direction"], "signal", *capacitances])
+        pin_rows.append([name, pin["direction"], "setting" if name in settings else "signal", *capacitances])
     for name, direction, use in data["supplies"]:
         pin_rows.append([name, direction, use, *[""] * len(results)])
     lines += table_lines(["Pin", "Direction", "Use", *[f"C, {name} (fF)" for name in names]], pin_rows)
@@ -354,15 +417,20 @@ def format_datasheet(data, sources):
               f"{thresholds['slew_lower_threshold_pct']:g} % to {thresholds['slew_upper_threshold_pct']:g} %. "
               f"Every entry is at an input transition of {first['slew']:g} ns, the smallest of the tables, and the "
               "edge is that of the output.", ""]
-    for related, output in first["arcs"]:
+    codes = list(range(2 ** len(settings))) if settings else [None]
+    state_columns = ["Code", "State"] if settings else []
+    pairs = list(dict.fromkeys((related, output) for related, output, _ in first["arcs"]))
+    for related, output in pairs:
         timing_rows = []
-        for name, result in zip(names, results):
-            tables = result["arcs"][(related, output)]
-            for index, load in enumerate(LOADS_PF):
-                timing_rows.append([name, f"{load:g}",
-                                    *[fixed(tables[kind][index][1], 1000, 1) for kind in TIMING_TABLES]])
+        for code in codes:
+            state = [code, f"`{state_label(code, settings)}`"] if settings else []
+            for name, result in zip(names, results):
+                tables = result["arcs"][(related, output, code)]
+                for index, load in enumerate(LOADS_PF):
+                    timing_rows.append([*state, name, f"{load:g}",
+                                        *[fixed(tables[kind][index][1], 1000, 1) for kind in TIMING_TABLES]])
         lines += [f"From {related} to {output}:", ""]
-        lines += table_lines(["Corner", "Load (pF)", "Rise delay (ps)", "Rise transition (ps)",
+        lines += table_lines([*state_columns, "Corner", "Load (pF)", "Rise delay (ps)", "Rise transition (ps)",
                               "Fall delay (ps)", "Fall transition (ps)"], timing_rows)
         lines.append("")
 
@@ -370,13 +438,22 @@ def format_datasheet(data, sources):
     lines += ["The internal energy of one output edge leaves out the energy that charges the load. It is given "
               f"at an input transition of {first['slew']:g} ns and a load of {ENERGY_LOAD_PF:g} pF.", ""]
     energy_rows = []
-    for related, output in first["energy"]:
-        for name, result in zip(names, results):
-            energies = result["energy"][(related, output)]
-            energy_rows.append([f"{related} to {output}", name,
-                                *[fixed(energies[kind], 1000, 2) for kind in POWER_TABLES]])
-    lines += table_lines(["Arc", "Corner", "Rise (fJ)", "Fall (fJ)"], energy_rows)
+    for related, output in pairs:
+        for code in codes:
+            state = [code, f"`{state_label(code, settings)}`"] if settings else []
+            for name, result in zip(names, results):
+                energies = result["energy"][(related, output, code)]
+                energy_rows.append([f"{related} to {output}", *state, name,
+                                    *[fixed(energies[kind], 1000, 2) for kind in POWER_TABLES]])
+    lines += table_lines(["Arc", *state_columns, "Corner", "Rise (fJ)", "Fall (fJ)"], energy_rows)
     lines.append("")
+    if first["switching"]:
+        lines += ["An edge on a setting pin takes the energy below from the supply. It is measured with every "
+                  "other input low and the output open, and the leakage is left out.", ""]
+        switching_rows = [[pin, name, *[fixed(result["switching"][pin][kind], 1000, 2) for kind in POWER_TABLES]]
+                          for pin in first["switching"] for name, result in zip(names, results)]
+        lines += table_lines(["Pin", "Corner", "Rise (fJ)", "Fall (fJ)"], switching_rows)
+        lines.append("")
 
     lines += ["## Leakage", ""]
     leakage_rows = [[f"`{state}`", *[fixed(result["leakage"][state], 1, 1) for result in results]]

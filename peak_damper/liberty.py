@@ -184,12 +184,20 @@ def numbers(text, context, line):
 
 
 def lookup(library, timing, kind, templates=TEMPLATES):
-    """Variables, indexes and rows of one table of a group, as written. A table over one variable is one row."""
+    """Variables, indexes and rows of one table of a group, as written. A table over one variable is one row,
+    and a scalar one value with no variable."""
     found = timing.children(kind)
     if not found:
         raise LibertyError(f"{library.path}:{timing.line}: {timing.kind} group has no {kind} table")
     group = found[0]
     context = f"{library.path}:{group.line}: {kind}"
+    if group.name == "scalar":
+        if "values" not in group.complex:
+            raise LibertyError(f"{context}: no values")
+        rows = [numbers(row, f"{kind} values", group.line) for row in group.complex["values"][0]]
+        if len(rows) != 1 or len(rows[0]) != 1:
+            raise LibertyError(f"{context}: a scalar table holds one value, not {sum(map(len, rows))}")
+        return [], [], rows
     matching = [template for template in library.groups if template.kind in templates and template.name == group.name]
     if not matching:
         raise LibertyError(f"{context}: no {' or '.join(templates)} {group.name}")
@@ -225,3 +233,30 @@ def table(library, timing, kind):
         return Table(kind, indexes[0], indexes[1], rows)
     columns = [list(column) for column in zip(*rows)]
     return Table(kind, indexes[1], indexes[0], columns)
+
+
+def levels(when, pins, where):
+    """{pin: 0 or 1} of a when condition that is a product of plain or negated pins, such as "!S0 & S1"."""
+    body = when.strip()
+    while body.startswith("(") and body.endswith(")"):
+        body = body[1:-1].strip()
+    found = {}
+    for term in re.split(r"[&*]", body):
+        term = term.strip()
+        negated = term.startswith("!")
+        name = term[1:].strip() if negated else term
+        if name not in pins:
+            raise LibertyError(f"{where}: when {when!r} names {name!r}, which is not one of {', '.join(pins)}")
+        if name in found:
+            raise LibertyError(f"{where}: when {when!r} names {name} twice")
+        found[name] = 0 if negated else 1
+    return found
+
+
+def states(pins):
+    """Every product of the pins, by code, the first pin being the low bit."""
+    return [{pin: code >> bit & 1 for bit, pin in enumerate(pins)} for code in range(2 ** len(pins))]
+
+
+def when_of(state):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in state.items())

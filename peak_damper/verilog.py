@@ -39,7 +39,7 @@ def gate_of(function, inputs, where):
 
 
 def describe(lib_path, cell_name, slew_index=SLEW_INDEX, load_index=LOAD_INDEX):
-    """Gather ports, function and the chosen delays of one cell."""
+    """Gather ports, function and the chosen delays of one cell, one path per state of its setting pins."""
     try:
         library = liberty.read_liberty(lib_path)
         cell = liberty.cell(library, cell_name)
@@ -47,10 +47,13 @@ def describe(lib_path, cell_name, slew_index=SLEW_INDEX, load_index=LOAD_INDEX):
         raise VerilogError(str(error)) from error
     where = f"{lib_path}: cell {cell_name}"
 
+    # Inputs without a timing arc are static settings that only pick the delays.
     pins = {pin.name: pin for pin in cell.children("pin")}
     inputs = [name for name, pin in pins.items() if pin.attributes.get("direction") == "input"]
     outputs = [name for name, pin in pins.items() if pin.attributes.get("direction") == "output"]
-    if len(inputs) != 1 or len(outputs) != 1:
+    timed = [name for name in inputs if len(outputs) == 1 and any(
+        timing.attributes.get("related_pin") == name for timing in pins[outputs[0]].children("timing"))]
+    if len(timed) > 1 or len(outputs) != 1:
         raise VerilogError(f"{where}: has inputs {inputs} and outputs {outputs}, "
                            "but only one input and one output are supported")
     for name in inputs + outputs:
@@ -60,55 +63,97 @@ def describe(lib_path, cell_name, slew_index=SLEW_INDEX, load_index=LOAD_INDEX):
     if "function" not in output.attributes:
         raise VerilogError(f"{where}: pin {output.name} has no function")
     gate, source = gate_of(output.attributes["function"], inputs, where)
+    settings = [name for name in inputs if name != source]
 
     arcs = [timing for timing in output.children("timing")
             if timing.attributes.get("related_pin") == source
             and timing.attributes.get("timing_type", "combinational") == "combinational"]
     if not arcs:
         raise VerilogError(f"{where}: pin {output.name} has no combinational timing from {source}")
-    sense = arcs[0].attributes.get("timing_sense")
     expected = "negative_unate" if gate == "not" else "positive_unate"
-    if sense not in (None, expected):
-        raise VerilogError(f"{where}: timing_sense {sense} does not fit the function of {output.name}")
-    try:
-        rise = liberty.table(library, arcs[0], "cell_rise")
-        fall = liberty.table(library, arcs[0], "cell_fall")
-    except liberty.LibertyError as error:
-        raise VerilogError(str(error)) from error
-    for table in (rise, fall):
-        if slew_index >= len(table.slews) or load_index >= len(table.loads):
-            raise VerilogError(f"{where}: {table.kind} has no entry at slew {slew_index}, load {load_index}")
-    point = (rise.slews[slew_index], rise.loads[load_index])
-    if point != (fall.slews[slew_index], fall.loads[load_index]):
-        raise VerilogError(f"{where}: cell_rise and cell_fall are on different grids")
+    for timing in arcs:
+        sense = timing.attributes.get("timing_sense")
+        if sense not in (None, expected):
+            raise VerilogError(f"{where}: timing_sense {sense} does not fit the function of {output.name}")
+
+    # One arc per state of the settings, by code
+    chosen = [(None, arcs[0])]
+    if settings:
+        found = {}
+        for timing in arcs:
+            context = f"{where}: timing from {source} at line {timing.line}"
+            if "when" not in timing.attributes:
+                raise VerilogError(f"{context}: no when, though {', '.join(settings)} select the timing")
+            try:
+                state = liberty.levels(timing.attributes["when"], settings, context)
+            except liberty.LibertyError as error:
+                raise VerilogError(str(error)) from None
+            if set(state) != set(settings):
+                raise VerilogError(f"{context}: when {timing.attributes['when']!r} does not set every one of {', '.join(settings)}")
+            key = tuple(state[name] for name in settings)
+            if key in found:
+                raise VerilogError(f"{context}: a second arc when {timing.attributes['when']!r}")
+            found[key] = timing
+        chosen = []
+        for state in liberty.states(settings):
+            key = tuple(state.values())
+            if key not in found:
+                raise VerilogError(f"{where}: pin {output.name} has no timing from {source} when {liberty.when_of(state)}")
+            chosen.append((state, found[key]))
+
+    paths, point = [], None
+    for state, timing in chosen:
+        try:
+            rise = liberty.table(library, timing, "cell_rise")
+            fall = liberty.table(library, timing, "cell_fall")
+        except liberty.LibertyError as error:
+            raise VerilogError(str(error)) from error
+        for table in (rise, fall):
+            if slew_index >= len(table.slews) or load_index >= len(table.loads):
+                raise VerilogError(f"{where}: {table.kind} has no entry at slew {slew_index}, load {load_index}")
+        point = point or (rise.slews[slew_index], rise.loads[load_index])
+        if point != (rise.slews[slew_index], rise.loads[load_index]) or point != (fall.slews[slew_index], fall.loads[load_index]):
+            raise VerilogError(f"{where}: cell_rise and cell_fall are on different grids")
+        condition = " && ".join(f"{name} == 1'b{level}" for name, level in state.items()) if state else None
+        stated = timing.attributes.get("sdf_cond")
+        if condition and stated is not None and stated.replace(" ", "") != condition.replace(" ", ""):
+            raise VerilogError(f"{where}: sdf_cond {stated!r} at line {timing.line} is not the when of its arc ({condition})")
+        paths.append((condition, rise.at(slew_index, load_index), fall.at(slew_index, load_index)))
     return {
         "cell": cell_name,
         "gate": gate,
         "input": source,
+        "settings": settings,
         "output": output.name,
         "slew": point[0],
         "load": point[1],
-        "rise": rise.at(slew_index, load_index),
-        "fall": fall.at(slew_index, load_index),
+        "paths": paths,
+        "rise": paths[0][1],
+        "fall": paths[0][2],
     }
 
 
 def format_verilog(cell, source):
+    specify = []
+    for condition, rise, fall in cell["paths"]:
+        path = f"({cell['input']} => {cell['output']}) = ({rise!r}, {fall!r});"
+        specify.append(f"\t\tif ({condition}) {path}" if condition else f"\t\t{path}")
+    inputs = ", ".join([cell["input"], *cell["settings"]])
     return "\n".join([
         f"// generated by peak_damper.verilog from {source} with delays at "
         f"{cell['slew']!r} ns input slew and {cell['load']!r} pF load; do not edit",
         "`timescale 1ns/1ps",
         "`celldefine",
         "",
-        f"module {cell['cell']} ({cell['output']}, {cell['input']});",
+        f"module {cell['cell']} ({cell['output']}, {inputs});",
         "",
         f"\toutput {cell['output']};",
-        f"\tinput {cell['input']};",
+        f"\tinput {inputs};",
         "",
         f"\t{cell['gate']} ({cell['output']}, {cell['input']});",
         "",
         "\tspecify",
-        f"\t\t({cell['input']} => {cell['output']}) = ({cell['rise']!r}, {cell['fall']!r});",
+        *specify,
         "\tendspecify",
         "",
         "endmodule",

@@ -9,6 +9,7 @@ import pytest
 
 from peak_damper import cells
 from peak_damper import characterize as char
+from peak_damper import liberty
 
 CASES = Path(__file__).parent / "cases"
 KIT_LIB = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib"
@@ -20,12 +21,24 @@ DOWN_OHM = 4e3
 INPUT_PF = 0.002
 LEAK_OHM = 10e6
 
+# Ideal select of tests/cases/ideal_select.spice. Code 2 S1 + S0 gives a pull-up of
+# 40k / (code + 1), S0 charges 5 fF from VDD on its rise, and S1 adds a 20 Mohm leak.
+SELECT_UP_OHM = 40e3
+SELECT_CHARGE_PF = 0.005
+SIDE_PF = {"S0": 0.001, "S1": 0.003}
+SIDE_LEAK_OHM = 20e6
+WHENS = ("!S0 & !S1", "S0 & !S1", "!S0 & S1", "S0 & S1")
+
 PLAIN = char.Models("", "set num_threads=1\n")
 CORNER = char.Corner("plain_1p20V_25C", "tt", 1.2, 25)
 
 
 def buffer(name):
     return cells.Cell(name, ("A", "Y", "VDD", "VSS"), ("A",), {"Y": "A"}, settle_ns_per_pf=100)
+
+
+def select(sides=("S0", "S1")):
+    return cells.Cell("ideal_select", ("A", "S0", "S1", "Y", "VDD", "VSS"), ("A",), {"Y": "A"}, sides=sides, settle_ns_per_pf=250)
 
 
 def characterize_case(tmp_path, name, slews=(0.0966,), loads=(0.039,), **options):
@@ -212,3 +225,165 @@ def test_kit_delay_gate_whole_library(tmp_path):
         script.write_text(f"read_liberty {path}\n")
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
         assert not re.search(r"warning|error", done.stdout + done.stderr, re.I)
+
+
+# Side inputs
+
+@pytest.mark.parametrize("sides, message", [
+    (("S0", "S2"), "side input S2 is not a port"),
+    (("S0", "A"), "A is both a signal input and a side input"),
+    (("S0", "Y"), "side input Y is an output or a supply"),
+    (("S0", "S0"), "side inputs S0 S0 name a pin twice"),
+    (("S0",), "ports A S0 S1 Y VDD VSS do not match"),
+])
+def test_garbled_side_inputs_fail(tmp_path, sides, message):
+    entry = select(sides=sides)
+    with pytest.raises(char.CharacterizeError, match=re.escape(message)):
+        char.characterize([(entry, CASES / "ideal_select.spice")], tmp_path / "lib", [CORNER],
+                          models=lambda corner: PLAIN, areas={entry.name: 1.0})
+    assert not (tmp_path / "lib").exists()
+
+
+@pytest.mark.parametrize("state, message", [
+    ((("S0", 0),), "holds S0, and the cell's side inputs are S0 S1"),
+    ((("S1", 0), ("S0", 0)), "holds S1 S0, and the cell's side inputs are S0 S1"),
+    ((("S0", 0), ("S1", 2)), "holds S1 at 2, which is neither 0 nor 1"),
+    ((), "holds no side input"),
+])
+def test_garbled_state_fails(tmp_path, state, message):
+    with pytest.raises(char.CharacterizeError, match=re.escape(message)):
+        char.sweep(select(), CASES / "ideal_select.spice", CORNER, char.Arc("A", "Y", "rise", state),
+                   [(0.0966, 0.039)], tmp_path / "run", PLAIN)
+    assert not (tmp_path / "run").exists()
+
+
+def test_arcs_and_runs_per_state():
+    entry = select()
+    names = [arc.name for arc in char.arcs_of(entry)]
+    assert names[:3] == ["A_rise_Y_rise_S0_0_S1_0", "A_fall_Y_fall_S0_0_S1_0", "A_rise_Y_rise_S0_1_S1_0"]
+    assert len(set(names)) == 8
+    assert [arc.when for arc in char.arcs_of(entry)[::2]] == list(WHENS)
+    assert char.arcs_of(entry)[4].sdf_cond == "S0 == 1'b0 && S1 == 1'b1"
+    assert [arc.name for arc in char.arcs_of(buffer("ideal_buffer"))] == ["A_rise_Y_rise", "A_fall_Y_fall"]
+
+    text = char.deck(entry, CASES / "ideal_select.spice", CORNER, PLAIN, char.arcs_of(entry)[5], [(0.0966, 0.039)])
+    assert "\nv_s0 s0 0 0\nv_s1 s1 0 1.2\n" in text
+    text = char.toggle_deck(entry, CASES / "ideal_select.spice", CORNER, PLAIN, char.Toggle("S1"), 0.0186)
+    assert "\nv_a a 0 0\nv_s0 s0 0 0\nv_s1 s1 0 pwl(" in text
+    assert "c_y" not in text
+
+
+def test_psf_row_cell():
+    entry = cells.cell("pe_psf_4")
+    char.check_cell(entry)
+    assert entry.ports == ("A", "S0", "S1", "Y", "VDD", "VSS")
+    assert entry.sides == ("S0", "S1")
+    assert entry.functions == {"Y": "A"}
+    assert entry.lef_path() == cells.ROOT / "build" / "lef" / "pe_psf_4.lef"
+    assert len(char.arcs_of(entry)) == 8
+    # Room for a 3 ns rise at no load after the slowest input ramp
+    assert char.window_ns(entry, char.SLEWS_NS[-1], 0.0) > char.LEAD_NS + char.ramp_ns(char.SLEWS_NS[-1]) + 3.0
+
+
+def made_up_tables(entry, drop=None, drop_side=None):
+    point = char.Point(0.0966, 0.039, 0.5, 0.1, 0.01, 0.002, 100.0)
+    arcs = {arc: [[point]] for arc in char.arcs_of(entry) if arc.name != drop}
+    toggles = {pin: {edge: char.Switching(0.0966, 0.001, 0.001, 100.0) for edge in char.EDGES}
+               for pin in entry.sides if pin != drop_side}
+    return char.CellTables(entry, 1.0, (0.0966,), (0.039,), arcs, toggles)
+
+
+def test_missing_state_writes_no_liberty():
+    char.liberty(CORNER, [made_up_tables(select())])
+    with pytest.raises(char.CharacterizeError, match=r"no A_fall_Y_fall_S0_1_S1_0 run, .* from A to Y when S0 & !S1"):
+        char.liberty(CORNER, [made_up_tables(select(), drop="A_fall_Y_fall_S0_1_S1_0")])
+    with pytest.raises(char.CharacterizeError, match="no rise or fall edge of side input S1"):
+        char.liberty(CORNER, [made_up_tables(select(), drop_side="S1")])
+
+
+@pytest.fixture(scope="module")
+def select_library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("select")
+    written = char.characterize([(select(), CASES / "ideal_select.spice")], folder / "lib", [CORNER], jobs=4,
+                                work=folder / "work", slews=(0.0966,), loads=(0.001, 0.0234),
+                                models=lambda corner: PLAIN, areas={"ideal_select": 1.0})
+    return written[CORNER.name], folder / "work" / CORNER.name / "ideal_select"
+
+
+def test_select_liberty_has_one_arc_per_state(select_library):
+    path, work = select_library
+    cell = liberty.cell(liberty.read_liberty(path), "ideal_select")
+    output = liberty.pin(cell, "Y")
+    timings = output.children("timing")
+    powers = output.children("internal_power")
+    assert [timing.attributes["when"] for timing in timings] == list(WHENS)
+    assert [power.attributes["when"] for power in powers] == list(WHENS)
+    assert all(group.attributes["related_pin"] == "A" for group in timings + powers)
+    assert timings[2].attributes["sdf_cond"] == "S0 == 1'b0 && S1 == 1'b1"
+
+    states = [group.attributes["when"] for group in cell.children("leakage_power")]
+    assert len(states) == len(set(states)) == 8
+    assert states[:2] == ["!A & !S0 & !S1", "A & !S0 & !S1"]
+    values = [float(group.attributes["value"]) for group in cell.children("leakage_power")]
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(sum(values) / 8, rel=1e-5)
+
+    assert [pin.name for pin in cell.children("pin")] == ["A", "S0", "S1", "Y"]
+    for pin in ("S0", "S1"):
+        group = liberty.pin(cell, pin)
+        assert group.attributes["direction"] == "input"
+        assert not group.children("timing")
+        (power,) = group.children("internal_power")
+        assert "related_pin" not in power.attributes
+    folders = sorted(folder.name for folder in work.iterdir())
+    assert folders == sorted([arc.name for arc in char.arcs_of(select())] + ["S0_toggle", "S1_toggle"])
+
+
+def test_select_against_rc(select_library):
+    path, _ = select_library
+    library = liberty.read_liberty(path)
+    cell = liberty.cell(library, "ideal_select")
+    load = 0.0234
+    for code, timing in enumerate(liberty.pin(cell, "Y").children("timing")):
+        rise = liberty.table(library, timing, "cell_rise").at(0, 1)
+        fall = liberty.table(library, timing, "cell_fall").at(0, 1)
+        print(f"code {code}: rise {rise:.5f} ns, fall {fall:.5f} ns")
+        assert rise == pytest.approx(math.log(2) * SELECT_UP_OHM / (code + 1) * load * 1e-3, rel=0.02)
+        assert fall == pytest.approx(math.log(2) * DOWN_OHM * load * 1e-3, rel=0.02)
+
+    for pin, capacitance in SIDE_PF.items():
+        group = liberty.pin(cell, pin)
+        for kind in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            assert float(group.attributes[kind]) == pytest.approx(capacitance, rel=0.02)
+    assert float(liberty.pin(cell, "A").attributes["capacitance"]) == pytest.approx(INPUT_PF, rel=0.02)
+
+    # S0 charges 5 fF to VDD on its rise, which takes C V^2 from the supply, and drains it to ground on its fall
+    (power,) = liberty.pin(cell, "S0").children("internal_power")
+    rise = liberty.lookup(library, power, "rise_power")[2][0][0]
+    fall = liberty.lookup(library, power, "fall_power")[2][0][0]
+    print(f"S0 rise {rise * 1e3:.3f} fJ, fall {fall * 1e3:.3f} fJ")
+    assert rise == pytest.approx(SELECT_CHARGE_PF * CORNER.vdd**2, rel=0.02)
+    assert abs(fall) < 0.02 * rise
+
+    leakage = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.children("leakage_power")}
+    base = CORNER.vdd**2 / LEAK_OHM * 1e12
+    assert leakage["!A & S0 & !S1"] == pytest.approx(base, rel=0.01)
+    assert leakage["A & !S0 & S1"] == pytest.approx(base + CORNER.vdd**2 / SIDE_LEAK_OHM * 1e12, rel=0.01)
+
+
+def test_select_liberty_reads_in_opensta(select_library, tmp_path):
+    path, _ = select_library
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell [get_lib_cells */ideal_select]\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
+    assert output.count("A -> Y") == 4
+
+
+def test_select_liberty_reads_in_yosys(select_library):
+    path, _ = select_library
+    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=60)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output

@@ -238,3 +238,102 @@ def test_committed_datasheet_matches_the_build(tmp_path):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert out.read_bytes() == (ROOT / "doc" / "datasheets" / "pe_sfdly_1.md").read_bytes()
+
+
+# Setting pins
+
+SELECT = CASES.parent / "datasheet_select"
+SELECT_CELL = "pd_psf_1"
+SELECT_DEVICES = {"pd_psf_1.mn0": {"model": "sg13_lv_nmos", "w": 0.3, "l": 0.13, "ng": 1}}
+STATES = ("!S0 & !S1", "S0 & !S1", "!S0 & S1", "S0 & S1")
+
+
+def generate_select(tmp_path, folder=SELECT):
+    return datasheet.write_datasheet(SELECT_CELL, folder, folder, tmp_path / f"{SELECT_CELL}.md",
+                                     devices=SELECT_DEVICES)
+
+
+def select_rows(text, section, columns):
+    """Body rows of a section's tables, keyed by their first columns."""
+    lines = [line for line in text.split(f"## {section}", 1)[1].split("\n## ", 1)[0].splitlines() if line.startswith("| ")]
+    rows = {}
+    for line, following in zip(lines, lines[1:] + [""]):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if cells[0] != "---" and not following.startswith("| ---"):
+            rows[tuple(cells[:columns])] = cells[columns:]
+    return rows
+
+
+def test_setting_pins_are_listed(tmp_path):
+    text = generate_select(tmp_path)
+    assert "| S0 | input | setting | 2.10 | 1.90 |" in text
+    assert "| S1 | input | setting | 2.20 | 2.00 |" in text
+    assert "| A | input | signal | 1.50 | 1.40 |" in text
+    assert "The setting pins S0 and S1 are static. The code 2 S1 + S0 selects" in text
+
+
+def test_timing_has_a_row_per_code(tmp_path):
+    rows = select_rows(generate_select(tmp_path), "Timing", 4)
+    loads = (0.001, 0.0234, 0.108)
+    assert len(rows) == 4 * 2 * len(loads)
+    for corner, offset in ((TYPICAL, 0), (SLOW, 500)):
+        for code, state in enumerate(STATES):
+            for index, load in enumerate(loads):
+                shown = [Decimal(cell) for cell in rows[(str(code), f"`{state}`", corner, f"{load:g}")]]
+                step = Decimal(10 * index + offset)
+                assert shown == [Decimal("500.1") + 400 * code + step, Decimal("50.2") + code + step,
+                                 Decimal("100.3") + code + step, Decimal("60.4") + code + step]
+
+
+def test_energy_and_leakage_per_state(tmp_path):
+    text = generate_select(tmp_path)
+    energy = select_rows(text, "Energy", 4)
+    assert energy[("A to Y", "2", "`!S0 & S1`", TYPICAL)] == ["12.10", "22.10"]
+    assert energy[("A to Y", "3", "`S0 & S1`", SLOW)] == ["63.10", "73.10"]
+    assert len([key for key in energy if key[0] == "A to Y"]) == 8
+    assert "| S0 | typ_1p20V_3p30V_25C | 3.10 | 1.20 |" in text
+    assert "| S1 | slow_1p08V_3p00V_125C | 4.60 | 1.80 |" in text
+    assert "| `!A & S0 & S1` | 160.0 | 560.0 |" in text
+    assert "| mean | 135.0 | 535.0 |" in text
+
+
+@pytest.mark.parametrize("group, message", [
+    ("timing", "pin Y has no timing from A when S0 & !S1"),
+    ("internal_power", "pin Y has no internal_power from A when S0 & !S1"),
+])
+def test_missing_state_fails(tmp_path, group, message):
+    folder = tmp_path / "cases"
+    shutil.copytree(SELECT, folder)
+    path = library_path(folder, SLOW)
+    text = path.read_text()
+    # The timing group of a state comes first, then its internal_power group
+    marks = [found.start() for found in re.finditer(re.escape('when : "S0 & !S1";'), text)]
+    at = marks[0 if group == "timing" else 1]
+    start = text.rindex(f"      {group} () {{", 0, at)
+    end = text.index("\n      }\n", at) + len("\n      }\n")
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(message)):
+        generate_select(tmp_path, folder)
+    assert not (tmp_path / f"{SELECT_CELL}.md").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('when : "S0 & S1";', 'when : "S0 & S2";', "names 'S2', which is not one of S0, S1"),
+    ('when : "S0 & S1";', 'when : "S1";', "does not set every one of S0 and S1"),
+    ('when : "S0 & S1";', 'when : "!S0 & S1";', "two timing groups from A when !S0 & S1"),
+])
+def test_garbled_state_fails(tmp_path, old, new, message):
+    folder = tmp_path / "cases"
+    shutil.copytree(SELECT, folder)
+    path = library_path(folder, TYPICAL)
+    text = path.read_text()
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(message)):
+        generate_select(tmp_path, folder)
+
+
+def test_committed_datasheet_matches_the_committed_views(tmp_path):
+    out = tmp_path / "pe_sfdly_1.md"
+    datasheet.write_datasheet("pe_sfdly_1", ROOT / "views" / "lib", ROOT / "views" / "lef", out)
+    committed = (ROOT / "doc" / "datasheets" / "pe_sfdly_1.md").read_text()
+    assert out.read_text().split("\n", 1)[1] == committed.split("\n", 1)[1]

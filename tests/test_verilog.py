@@ -224,3 +224,144 @@ def test_wrong_timing_sense_is_reported(tmp_path):
     (tmp_path / "sense.lib").write_text(BUFFER.read_text().replace("positive_unate", "negative_unate"))
     with pytest.raises(verilog.VerilogError, match="timing_sense negative_unate"):
         verilog.describe(tmp_path / "sense.lib", "pd_buf_1")
+
+
+# Setting pins
+
+SELECT = CASES / "verilog_select.lib"
+
+# Entry [1][1] of each state of the fixture, by code 2 S1 + S0, from its
+# formulas 0.501 + 0.4 c + 0.1 i + 0.01 j and 0.102 + 0.001 c + 0.1 i + 0.01 j
+SELECT_RISE = (0.611, 1.011, 1.411, 1.811)
+SELECT_FALL = (0.212, 0.213, 0.214, 0.215)
+
+CONDITIONAL = re.compile(r"^\t\tif \(S0 == 1'b([01]) && S1 == 1'b([01])\) \(A => Y\) = \(([^,]+), ([^)]+)\);$", re.M)
+
+SELECT_TESTBENCH = """`timescale 1ns/1ps
+module testbench;
+	reg A = 1'b0, S0 = 1'b0, S1 = 1'b0;
+	wire Y;
+	integer errors = 0;
+
+	pd_psf_1 dut (.Y(Y), .A(A), .S0(S0), .S1(S1));
+
+	task expect_output(input value);
+		if (Y !== value) begin
+			$display("FAIL at %0.3f ns: code %0d, Y = %b, expected %b", $realtime, {{S1, S0}}, Y, value);
+			errors = errors + 1;
+		end
+	endtask
+
+	task pulse(input [1:0] code, input real rise, input real fall);
+		begin
+			{{S1, S0}} = code;
+			#5 A = 1'b1;
+			#(rise - 0.002) expect_output(1'b0);
+			#0.004 expect_output(1'b1);
+			#5 A = 1'b0;
+			#(fall - 0.002) expect_output(1'b1);
+			#0.004 expect_output(1'b0);
+		end
+	endtask
+
+	initial begin
+{pulses}
+		if (errors == 0) $display("PASS");
+		$finish;
+	end
+endmodule
+"""
+
+
+def select_bench(tmp_path, rises, falls):
+    pulses = "\n".join(f"\t\tpulse(2'd{code}, {rise}, {fall});" for code, (rise, fall) in enumerate(zip(rises, falls)))
+    bench = tmp_path / "select_testbench.v"
+    bench.write_text(SELECT_TESTBENCH.format(pulses=pulses))
+    return bench
+
+
+@pytest.fixture
+def select_view(tmp_path):
+    out = tmp_path / "pd_psf_1.v"
+    return out, verilog.write_verilog(SELECT, "pd_psf_1", out)
+
+
+def test_setting_pins_get_one_conditional_path_per_state(select_view):
+    out, text = select_view
+    assert verilog.stated_entry(out) == (0.08, 0.006)
+    assert re.search(r"^module pd_psf_1 \(Y, A, S0, S1\);$", text, re.M)
+    assert "\tinput A, S0, S1;" in text
+    assert "\tbuf (Y, A);" in text
+    paths = CONDITIONAL.findall(text)
+    assert [(int(s1) * 2 + int(s0)) for s0, s1, _, _ in paths] == [0, 1, 2, 3]
+    assert [float(rise) for _, _, rise, _ in paths] == list(SELECT_RISE)
+    assert [float(fall) for _, _, _, fall in paths] == list(SELECT_FALL)
+    assert text.count("(A => Y)") == 4
+
+
+def test_setting_pins_simulate_per_code(select_view, tmp_path):
+    out, _ = select_view
+    bench = select_bench(tmp_path, SELECT_RISE, SELECT_FALL)
+    image = tmp_path / "select.vvp"
+    compiled = subprocess.run(["iverilog", "-g2005-sv", "-gspecify", "-o", str(image), str(bench), str(out)],
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0, compiled.stderr
+    assert compiled.stderr == ""
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    assert "FAIL" not in ran.stdout, ran.stdout
+    assert "PASS" in ran.stdout
+
+    # Codes 1 and 2 swapped must fail, so the bench tells the states apart
+    swapped = select_bench(tmp_path, (SELECT_RISE[0], SELECT_RISE[2], SELECT_RISE[1], SELECT_RISE[3]), SELECT_FALL)
+    subprocess.run(["iverilog", "-g2005-sv", "-gspecify", "-o", str(image), str(swapped), str(out)], check=True, timeout=60)
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    assert "FAIL" in ran.stdout
+
+
+def test_yosys_reads_the_setting_view(select_view, tmp_path):
+    out, _ = select_view
+    result = subprocess.run(["yosys", "-p", f"read_verilog {out}; hierarchy -check -top pd_psf_1; proc; check -assert"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert not re.search(r"^(Warning|ERROR)", result.stdout, re.M), result.stdout
+
+    # With -specify every path becomes a cell. Yosys warns that it keeps the real delays as
+    # strings, and of nothing else.
+    result = subprocess.run(["yosys", "-p", f"read_verilog -specify {out}; hierarchy -check -top pd_psf_1; "
+                             "select -assert-count 4 t:$specify2"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    warnings = re.findall(r"^Warning: .*$", result.stdout, re.M)
+    assert all("Replacing floating point parameter" in warning for warning in warnings), warnings
+
+
+def test_missing_state_is_reported(tmp_path):
+    path = tmp_path / "missing_state.lib"
+    text = SELECT.read_text()
+    start = text.rindex("      timing () {", 0, text.index('when : "!S0 & S1";'))
+    end = text.index("      timing () {", start + 1)
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(verilog.VerilogError, match="pin Y has no timing from A when !S0 & S1"):
+        verilog.write_verilog(path, "pd_psf_1", tmp_path / "pd_psf_1.v")
+    assert not (tmp_path / "pd_psf_1.v").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('when : "S0 & S1";', 'when : "S0 & S2";', "names 'S2', which is not one of S0, S1"),
+    ('when : "S0 & S1";', 'when : "S0";', "does not set every one of S0, S1"),
+    ('when : "S0 & S1";', 'when : "S0 & !S1";', "a second arc when 'S0 & !S1'"),
+    ("sdf_cond : \"S0 == 1'b1 && S1 == 1'b1\";", "sdf_cond : \"S0 == 1'b1 && S1 == 1'b0\";", "is not the when of its arc"),
+])
+def test_garbled_state_is_reported(tmp_path, old, new, message):
+    text = SELECT.read_text()
+    assert text.count(old) == 1
+    (tmp_path / "garbled.lib").write_text(text.replace(old, new))
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        verilog.describe(tmp_path / "garbled.lib", "pd_psf_1")
+
+
+def test_committed_view_matches_the_committed_liberty(tmp_path):
+    out = tmp_path / "pe_sfdly_1.v"
+    verilog.write_verilog(ROOT / "views" / "lib" / "peak_damper_rows_typ_1p20V_3p30V_25C.lib", "pe_sfdly_1", out)
+    committed = (ROOT / "views" / "verilog" / "pe_sfdly_1.v").read_text()
+    assert out.read_text().split("\n", 1)[1] == committed.split("\n", 1)[1]
