@@ -8,11 +8,12 @@ SIGNOFF_CONFIG := signoff/peak_damper.toml
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-ROW_CELLS := pe_sfdly_1
+ROW_CELLS := pe_sfdly_1 pe_psf_4
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
 TYPICAL := typ_1p20V_3p30V_25C
 
 pins_pe_sfdly_1 := A:INPUT,Y:OUTPUT
+pins_pe_psf_4 := A:INPUT,S0:INPUT,S1:INPUT,Y:OUTPUT
 
 CDL := $(ROW_CELLS:%=build/cdl/%.cdl)
 GDS := $(ROW_CELLS:%=build/gds/%.gds)
@@ -27,7 +28,7 @@ ROUTED := $(BLOCK)/results/ihp-sg13g2/pe_port4/base/6_final.odb
 BLOCK_SOURCES := $(wildcard flow/pe_port4/*)
 ROUTED_NETLIST := $(BLOCK)/results/ihp-sg13g2/pe_port4/base/6_final.v
 
-.PHONY: all cdl gds lef extract lib verilog datasheets area block monitor ring views test clean
+.PHONY: all cdl gds lef extract lib verilog datasheets area block monitor ring kit-filter views test misses clean
 .DELETE_ON_ERROR:
 
 all: cdl gds lef extract lib verilog datasheets area block
@@ -42,10 +43,10 @@ datasheets: $(DATASHEETS)
 area: build/area.md
 block: $(ROUTED)
 
-build/cdl/%.cdl: xschem/%.sch xschem/xschemrc peak_damper/sizes.py peak_damper/netlist.py
+build/cdl/%.cdl: xschem/%.sch xschem/xschemrc xschem/pe_sfdly_1.sym peak_damper/sizes.py peak_damper/netlist.py
 	$(PYTHON) -m peak_damper.netlist $* --out build/cdl
 
-build/gds/%.gds: layout/%.py layout/cells.py layout/row_template.py peak_damper/sizes.py
+build/gds/%.gds: layout/%.py layout/cells.py layout/stage.py layout/row_template.py peak_damper/sizes.py
 	@mkdir -p build/gds
 	klayout -zz -rd out=$@ -r layout/$*.py
 
@@ -71,10 +72,11 @@ build/area.md: $(LEF) peak_damper/area.py peak_damper/kit.py signoff/peak_damper
 # Delay monitor of the routed port block
 monitor: build/pe_port4/monitor.txt
 
-build/pe_port4/monitor.txt: $(ROUTED_NETLIST) build/lib/peak_damper_rows_$(TYPICAL).lib build/verilog/pe_sfdly_1.v \
+build/pe_port4/monitor.txt: $(ROUTED_NETLIST) build/lib/peak_damper_rows_$(TYPICAL).lib $(VERILOG) \
 		peak_damper/monitor.py peak_damper/verilog.py peak_damper/liberty.py peak_damper/kit.py peak_damper/paths.py
 	$(PYTHON) -m peak_damper.monitor --netlist $< --lib build/lib/peak_damper_rows_$(TYPICAL).lib \
-		--verilog-view build/verilog/pe_sfdly_1.v --report $@
+		--verilog-view build/verilog/pe_sfdly_1.v $(foreach view,$(filter-out build/verilog/pe_sfdly_1.v,$(VERILOG)),--other-view $(view)) \
+		--report $@
 
 # Delay monitor ring in ngspice from extracted cells, against the Liberty
 RING_KIT_CELLS := sg13g2_nand2_1 sg13g2_dfrbp_1
@@ -85,16 +87,29 @@ build/ring/report.txt: build/extracted/pe_sfdly_1.spice $(RING_KIT_CELLS:%=build
 		peak_damper/ring.py peak_damper/characterize.py peak_damper/liberty.py peak_damper/kit.py signoff/peak_damper.limits.toml
 	$(PYTHON) -m peak_damper.ring --out $@
 
+# The spike filter built from kit cells, through the filter_spikes bench, for comparison
+KIT_FILTER_CELLS := sg13g2_dlygate4sd3_1 sg13g2_mux4_1 sg13g2_and2_1
+
+kit-filter: $(CORNERS:%=build/filter_spikes/kit_psf_4_%.txt)
+
+build/filter_spikes/kit_psf_4_%.txt: $(KIT_FILTER_CELLS:%=build/extracted/%.spice) benches/kit_psf_4.spice \
+		benches/filter_spikes.py peak_damper/spikes.py peak_damper/characterize.py peak_damper/sizes.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/filter_spikes.py --cell kit_psf_4 --corner $* $(KIT_FILTER_CELLS:%=--netlist build/extracted/%.spice) \
+		--netlist benches/kit_psf_4.spice > $@.part && mv $@.part $@
+	cat $@
+
 # Kit cells have no layout of ours, so sign-off extracts them from the kit's GDS.
 build/extracted/sg13g2_%.spice:
 	signoff extract $(SIGNOFF_CONFIG) sg13g2_$*
 
 # The flow starts afresh whenever a cell view or the configuration changes,
-# because its own rules do not see our files.
+# because its own rules do not see our files. It runs without our make's
+# flags: under -j its Makefile finds no rule for 2_1_floorplan.sdc.
 $(ROUTED): $(BLOCK_SOURCES) $(LEF) $(GDS) $(LIBS)
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/pe_port4/config.mk \
+	MAKEFLAGS= $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/pe_port4/config.mk \
 		WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS) > $(BLOCK)/flow.log 2>&1 \
 		|| { tail -n 40 $(BLOCK)/flow.log; exit 1; }
 	tac $(BLOCK)/flow.log | sed '/^Log  *Elapsed/q' | tac
@@ -114,6 +129,10 @@ views: all
 test:
 	$(PYTHON) -m pytest -q
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
+
+# The filter_spikes bench writes its misses at each corner during the sign-off run.
+misses:
+	cat $(CORNERS:%=build/filter_spikes/pe_psf_4_%.misses)
 
 clean:
 	rm -rf build

@@ -18,6 +18,11 @@ DBU = 0.001
 # Layers that we keep from the kit's device PCells
 DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1")
 
+# Via1 and the (side, end) enclosures of its Metal1 and Metal2 landings
+VIA1_SIZE = 0.19
+VIA1_METAL1 = (0.01, 0.05)
+VIA1_METAL2 = (0.005, 0.05)
+
 
 def um(value):
     return int(round(value / DBU))
@@ -60,21 +65,23 @@ class RowCell:
             self.add("Cont", x, -size / 2, x + size, size / 2)
             self.add("Cont", x, height - size / 2, x + size, height + size / 2)
 
-    def device(self, key, x, y, skip_contacts=None):
+    def device(self, key, x, y, skip_contacts=None, layers=DEVICE_LAYERS, width=None):
         """Place the kit PCell of a size-table device with its Activ at (x, y).
 
         The PCell is flattened and only its device layers are kept. Wells and
         implants come from the template, because the PCell's own pSD and
-        NWell boxes would break the row's edges.
+        NWell boxes would break the row's edges. A width overrides the table's
+        for one finger of a folded device.
         """
         entry = sizes.device(key)
         kind = "nmos" if entry["model"].endswith("nmos") else "pmos"
-        params = {"w": f"{entry['w']}u", "l": f"{entry['l']}u", "ng": str(entry["ng"]), "model": entry["model"]}
+        w = entry["w"] if width is None else width
+        params = {"w": f"{w:g}u", "l": f"{entry['l']}u", "ng": str(entry["ng"]), "model": entry["model"]}
         pcell = self.layout.create_cell(kind, "SG13_dev", params)
         if pcell is None:
             raise RuntimeError("SG13_dev PCells are missing: run in klayout with KLAYOUT_PATH set to the kit")
         region = {}
-        for layer in DEVICE_LAYERS:
+        for layer in layers:
             index = self.layout.find_layer(*row.LAYERS[layer])
             region[layer] = db.Region(pcell.begin_shapes_rec(index))
         shift = db.Trans(um(x), um(y))
@@ -98,6 +105,27 @@ class RowCell:
         self.contact(x, y)
         self.add("Metal1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
 
+    def via1(self, x, y, metal1="h", metal2="h"):
+        """A Via1 centred at (x, y) with its Metal1 and Metal2 landings.
+
+        Each landing is long ("h" along x, "v" along y) by the end enclosure on
+        two opposite sides, and wide by the side enclosure on the others.
+        """
+        half = VIA1_SIZE / 2
+        self.add("Via1", x - half, y - half, x + half, y + half)
+        for layer, orientation, (side, end) in (("Metal1", metal1, VIA1_METAL1), ("Metal2", metal2, VIA1_METAL2)):
+            across, along = half + side, half + end
+            if orientation == "h":
+                self.add(layer, x - along, y - across, x + along, y + across)
+            else:
+                self.add(layer, x - across, y - along, x + across, y + along)
+
+    def hline(self, layer, x1, x2, y, width):
+        self.add(layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
+
+    def vline(self, layer, x, y1, y2, width):
+        self.add(layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
     def pin(self, name, x1, y1, x2, y2):
         self.add("Metal1", x1, y1, x2, y2)
         self.add("Metal1.pin", x1, y1, x2, y2)
@@ -111,7 +139,7 @@ class RowCell:
 
     def write(self, path):
         """Merge each layer, drop the PCell sub-cells and write the GDS."""
-        for layer in ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell"):
+        for layer in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD", "NWell"):
             shapes = self.cell.shapes(self.layers[layer])
             merged = db.Region(shapes).merged()
             shapes.clear()

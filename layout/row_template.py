@@ -16,6 +16,12 @@ RAIL_WIDTH = 0.44
 TRACK_PITCH_X = 0.48
 TRACK_PITCH_Y = 0.42
 
+# Metal2 keep-out from each rail's centre line. Where a TopMetal1 stripe of
+# the block's power grid crosses a row, its via stack puts a 0.29 um Metal2
+# pad on the rail. Stripes can cross at any x, and cell Metal2 must keep M2.b
+# (0.21 um) from that pad along the whole width.
+RAIL_METAL2_KEEPOUT = 0.355
+
 # NWell spans the upper half and overhangs both side edges
 NWELL_BOTTOM = 1.75
 NWELL_TOP = 4.17

@@ -58,10 +58,25 @@ def judge(cells, lef_dir, limits=LIMITS):
     return results
 
 
-# Kit cells that do the same job, nearest first
+# Kit cells that do the same job, nearest first. Each reference is one kit
+# cell or a set of them with counts, summed.
 KIT_REFERENCES = {
-    "pe_sfdly_1": ("sg13g2_dlygate4sd3_1", "sg13g2_dlygate4sd1_1"),
+    "pe_sfdly_1": ((("sg13g2_dlygate4sd3_1", 1),), (("sg13g2_dlygate4sd1_1", 1),)),
+    "pe_psf_4": ((("sg13g2_dlygate4sd3_1", 4), ("sg13g2_mux4_1", 1), ("sg13g2_and2_1", 1)),),
 }
+
+
+def reference_area(parts, kit_macros, kit_lef):
+    """Name and summed area of one kit reference."""
+    total, names = 0.0, []
+    for name, count in parts:
+        macro = kit_macros.get(name)
+        if macro is None:
+            raise AreaError(f"{kit_lef} has no MACRO {name}")
+        total += count * macro.size[0] * macro.size[1]
+        names.append(name if count == 1 else f"{count} {name}")
+    label = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return f"{label} {round(total, 4):g}"
 
 
 def table(cells_built, lef_dir, limits=LIMITS, kit_lef=None):
@@ -83,12 +98,7 @@ def table(cells_built, lef_dir, limits=LIMITS, kit_lef=None):
         "| --- | --- | --- | --- | --- | --- | --- |",
     ]
     for name, cell, value, limit, stretch, met in judge(cells_built, lef_dir, limits):
-        references = []
-        for reference in KIT_REFERENCES.get(cell, ()):
-            macro = kit_macros.get(reference)
-            if macro is None:
-                raise AreaError(f"{kit_lef} has no MACRO {reference}")
-            references.append(f"{reference} {round(macro.size[0] * macro.size[1], 4)}")
+        references = [reference_area(parts, kit_macros, kit_lef) for parts in KIT_REFERENCES.get(cell, ())]
         verdict = "met" if met else "missed"
         kind = "stretch" if stretch else "limit"
         lines.append(f"| {cell} | {value:g} | {name} | {limit:g} | {kind} | {verdict} | {', '.join(references)} |")

@@ -302,7 +302,8 @@ def gather(cell_name, lib_dir, lef_dir, limits=LIMITS, devices=None):
         if pin.direction.lower() != first["pins"][name]["direction"]:
             raise DatasheetError(f"{size['path']}: pin {name} is {pin.direction}, but "
                                  f"{first['pins'][name]['direction']} in {first['path']}")
-    if not math.isclose(size["width"] * size["height"], first["area"], rel_tol=1e-6):
+    # Liberty gives the area to six significant digits.
+    if not math.isclose(size["width"] * size["height"], first["area"], rel_tol=1e-5):
         raise DatasheetError(f"{first['path']}: area {first['area']:g} is not the LEF size "
                              f"{size['width']:g} by {size['height']:g}")
 

@@ -225,6 +225,17 @@ def check_rails(pins, width, height, where):
                            f"{' '.join(format_um(value) for value in (rail.left, rail.bottom, rail.right, rail.top))}")
 
 
+def check_metal2_keepout(layout, cell, height, where):
+    """Refuse Metal2 near a rail, where the block's grid lands its via stacks."""
+    keepout = round(TEMPLATE.RAIL_METAL2_KEEPOUT * 1000)
+    for polygon in layer_region(layout, cell, "Metal2").each():
+        box = polygon.bbox()
+        if box.bottom < keepout or box.top > height - keepout:
+            raise LefError(f"{where}: Metal2 {' '.join(format_um(value) for value in (box.left, box.bottom, box.right, box.top))} "
+                           f"comes within {TEMPLATE.RAIL_METAL2_KEEPOUT} um of a rail's centre, where the block's grid "
+                           "puts the Metal2 of its via stacks")
+
+
 def extract(gds, cell_name, directions=None):
     """Read one cell of a GDS into a CellAbstract, with coordinates in nm."""
     where = f"{gds}: cell {cell_name}"
@@ -279,6 +290,7 @@ def extract(gds, cell_name, directions=None):
     if unused:
         raise LefError(f"{where}: directions given for {', '.join(unused)}, which the cell does not label")
     check_rails(pins, width, height, where)
+    check_metal2_keepout(layout, cell, height, where)
 
     for name, pin in pins.items():
         if pin.use == "SIGNAL":

@@ -92,8 +92,8 @@ def export(cell, out_dir, table=None):
         if result.returncode != 0 or not raw.exists():
             raise NetlistError(f"xschem gave no netlist for {cell}: {result.stderr.strip()[-500:]}")
         text = raw.read_text()
-    # The path line names this machine's folders, so drop it.
-    body = "\n".join(line for line in text.splitlines() if not line.startswith("** sch_path"))
+    # The path lines name this machine's folders, so drop them.
+    body = "\n".join(line for line in text.splitlines() if not line.startswith(("** sch_path", "** sym_path")))
     seen = check(body, table)
     table = sizes.DEVICES if table is None else table
     missing = sorted(key for key in table if key.startswith(f"{cell}.") and key not in seen)

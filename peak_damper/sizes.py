@@ -24,11 +24,60 @@ DEVICES = {
     "pe_sfdly_1.mp2": {"model": "sg13_lv_pmos", "w": 0.30, "l": 0.46, "ng": 1},
     "pe_sfdly_1.mn3": {"model": "sg13_lv_nmos", "w": 0.74, "l": 0.13, "ng": 1},
     "pe_sfdly_1.mp3": {"model": "sg13_lv_pmos", "w": 1.12, "l": 0.13, "ng": 1},
+    # pe_psf_4: the select inverters, a transmission-gate 4:1 tap select and
+    # its copy on A, two small inverters on each, and the AND. The gates'
+    # PMOS is about three times as wide as their NMOS, so that a rising tap
+    # passes as fast as a falling A. The inverters give the AND sharp edges
+    # and load the selects lightly, and with the NAND's strong pull-down they
+    # keep the AND's overlap short.
+    "pe_psf_4.mns0": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mps0": {"model": "sg13_lv_pmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mns1": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mps1": {"model": "sg13_lv_pmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnt1": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpt1": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnt2": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpt2": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnt3": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpt3": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnt4": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpt4": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnt5": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpt5": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnt6": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpt6": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnc1": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpc1": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnc2": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpc2": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnc3": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpc3": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnc4": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpc4": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnc5": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpc5": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnc6": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpc6": {"model": "sg13_lv_pmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnb1": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpb1": {"model": "sg13_lv_pmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnb2": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpb2": {"model": "sg13_lv_pmos", "w": 0.45, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnb3": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpb3": {"model": "sg13_lv_pmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mnb4": {"model": "sg13_lv_nmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpb4": {"model": "sg13_lv_pmos", "w": 0.45, "l": 0.13, "ng": 1},
+    "pe_psf_4.mna1": {"model": "sg13_lv_nmos", "w": 1.50, "l": 0.13, "ng": 1},
+    "pe_psf_4.mna2": {"model": "sg13_lv_nmos", "w": 1.50, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpa1": {"model": "sg13_lv_pmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpa2": {"model": "sg13_lv_pmos", "w": 0.30, "l": 0.13, "ng": 1},
+    "pe_psf_4.mny": {"model": "sg13_lv_nmos", "w": 0.50, "l": 0.13, "ng": 1},
+    "pe_psf_4.mpy": {"model": "sg13_lv_pmos", "w": 1.12, "l": 0.13, "ng": 1},
 }
 
 # Bench loads in F
 LOADS = {
     "unit_delay": 5e-15,
+    "filter_spikes": 5e-15,
 }
 
 # Kit limits for sg13_lv devices, in um

@@ -72,6 +72,14 @@ def test_table_reads_kit_sizes_and_lists_unbuilt_rows(tmp_path):
     assert "| pe_psf_4 | | psf_area | 84.4 | limit | not built | |" in text
 
 
+def test_filter_reference_sums_the_kit_composite(tmp_path):
+    write_lef(tmp_path, "pe_psf_4", 48 * 0.48)
+    text = area.table(["pe_psf_4"], tmp_path)
+    # 4 x 9 sites, 21 sites and 5 sites of 0.48 um by 3.78 um: 4 x 16.3296 + 38.1024 + 9.072
+    assert "4 sg13g2_dlygate4sd3_1, sg13g2_mux4_1 and sg13g2_and2_1 112.493 |" in text
+    assert "| pe_psf_4 | 87.0912 | psf_area | 84.4 | limit | missed |" in text
+
+
 def test_table_with_missing_kit_fails(tmp_path):
     write_lef(tmp_path, "pe_sfdly_1", 3.84)
     with pytest.raises(area.AreaError):

@@ -209,6 +209,23 @@ def test_lef_size_must_match(tmp_path, size, message):
         generate(folder, tmp_path=tmp_path)
 
 
+@pytest.mark.parametrize("area, fails", [
+    ("7.25765", False),
+    ("7.2578", True),
+])
+def test_liberty_area_may_differ_by_its_sixth_digit(tmp_path, area, fails):
+    # 7.2576 um2 is 1.92 um by 3.78 um. Liberty keeps six significant digits.
+    folder = copy_cases(tmp_path)
+    for corner in (TYPICAL, SLOW):
+        path = library_path(folder, corner)
+        path.write_text(path.read_text().replace("area : 7.2576;", f"area : {area};"))
+    if fails:
+        with pytest.raises(datasheet.DatasheetError, match="is not the LEF size"):
+            generate(folder, tmp_path=tmp_path)
+    else:
+        generate(folder, tmp_path=tmp_path)
+
+
 def test_cell_without_devices(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no device of pd_dly_1"):
         datasheet.write_datasheet(CELL, CASES, CASES, tmp_path / "out.md", devices={})

@@ -153,6 +153,27 @@ def test_other_layers_and_slanted_shapes_go_to_obs(cell_gds, tmp_path):
         ("Metal1", ((0.35, 2.2), (0.35, 2.4), (0.55, 2.4), (0.55, 2.3), (0.45, 2.2)))]
 
 
+@pytest.mark.parametrize("bottom, top, fails", [
+    (355, 1000, False),
+    (350, 1000, True),
+    (2000, 3425, False),
+    (2000, 3430, True),
+])
+def test_metal2_keeps_off_the_rails(cell_gds, tmp_path, bottom, top, fails):
+    # The grid's via stack puts a Metal2 pad 0.29 um tall on each rail, and
+    # M2.b asks 0.21 um from it: 0.145 + 0.21 = 0.355 um from the rail's centre.
+    assert kit.row_template().RAIL_METAL2_KEEPOUT == pytest.approx(0.19 / 2 + 0.05 + 0.21)
+    layout = db.Layout()
+    layout.read(str(cell_gds))
+    layout.cell("pd_test_1").shapes(layout.layer(10, 0)).insert(db.Box(380, bottom, 580, top))
+    layout.write(str(cell_gds))
+    if fails:
+        with pytest.raises(lef.LefError, match="of a rail's centre"):
+            lef.write_lef(cell_gds, "pd_test_1", tmp_path / "pd_test_1.lef")
+    else:
+        lef.write_lef(cell_gds, "pd_test_1", tmp_path / "pd_test_1.lef")
+
+
 # Pin directions
 
 def test_pins_argument():
