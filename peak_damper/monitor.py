@@ -158,10 +158,13 @@ def write_bench(folder, limit, enable=True, hold_low_after=None):
     return bench
 
 
-def simulate(netlist, view, folder, limit, enable=True, hold_low_after=None):
-    """Run the testbench in folder for at most limit ns after enabling; return the edges file."""
+def simulate(netlist, view, folder, limit, enable=True, hold_low_after=None, others=()):
+    """Run the testbench in folder for at most limit ns after enabling; return the edges file.
+
+    others are the Verilog views of the netlist's other row cells.
+    """
     iverilog, vvp = tool("iverilog"), tool("vvp")
-    for path in (netlist, view):
+    for path in (netlist, view, *others):
         if not Path(path).is_file():
             raise MonitorError(f"{path}: no such file")
     try:
@@ -173,7 +176,7 @@ def simulate(netlist, view, folder, limit, enable=True, hold_low_after=None):
     bench = write_bench(folder, limit, enable, hold_low_after)
 
     # The netlist follows the view so that it takes the view's timescale.
-    sources = [str(Path(path).resolve()) for path in [*models, view, netlist, bench]]
+    sources = [str(Path(path).resolve()) for path in [*models, view, *others, netlist, bench]]
     steps = [
         ("iverilog", [iverilog, "-gspecify", "-s", "monitor_bench", "-o", "monitor_bench.vvp", *sources]),
         ("vvp", [vvp, "-n", "monitor_bench.vvp"]),
@@ -241,7 +244,7 @@ def compare(measured, predicted, tolerance=TOLERANCE):
 
 
 def check(netlist, lib_path, view, runs="build/monitor", cell_name=CELL, stages=STAGES, division=DIVISION,
-          enable=True, hold_low_after=None):
+          enable=True, hold_low_after=None, others=()):
     """Simulate the monitor of netlist in its own run folder and judge it against the hand period."""
     slew, load = view_entry(view)
     predicted = hand_period(lib_path, slew, load, cell_name, stages, division)
@@ -260,7 +263,7 @@ def check(netlist, lib_path, view, runs="build/monitor", cell_name=CELL, stages=
     report["run"] = source_name(folder)
 
     try:
-        edges = simulate(netlist, view, folder, LIMIT_PERIODS * predicted, enable, hold_low_after)
+        edges = simulate(netlist, view, folder, LIMIT_PERIODS * predicted, enable, hold_low_after, others)
         measured = read_period(edges)
     except RingStopped as error:
         error.report = {**report, "measured_period_ns": "stopped", "verdict": "stopped"}
@@ -286,6 +289,7 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--lib", required=True)
     parser.add_argument("--verilog-view", required=True)
+    parser.add_argument("--other-view", action="append", default=[], help="Verilog view of another row cell of the netlist")
     parser.add_argument("--cell", default=CELL)
     parser.add_argument("--stages", type=int, default=STAGES)
     parser.add_argument("--division", type=int, default=DIVISION)
@@ -295,7 +299,7 @@ def main(argv=None):
 
     try:
         report = check(arguments.netlist, arguments.lib, arguments.verilog_view, arguments.runs,
-                       arguments.cell, arguments.stages, arguments.division)
+                       arguments.cell, arguments.stages, arguments.division, others=arguments.other_view)
         failure = None if report["verdict"] == "pass" else f"period ratio {report['ratio']} is outside 1 +- {TOLERANCE}"
     except RingStopped as error:
         report, failure = error.report, str(error)

@@ -14,6 +14,9 @@ RTL = ROOT / "flow" / "pe_port4" / "pe_port4.v"
 ROUTED = ROOT / "build" / "pe_port4" / "results" / "ihp-sg13g2" / "pe_port4" / "base" / "6_final.v"
 LIB = ROOT / "build" / "lib" / "peak_damper_rows_typ_1p20V_3p30V_25C.lib"
 VIEW = ROOT / "build" / "verilog" / "pe_sfdly_1.v"
+# The block's other row cells
+OTHERS = [ROOT / "build" / "verilog" / "pe_psf_4.v"]
+OTHER_ARGUMENTS = [word for path in OTHERS for word in ("--other-view", str(path))]
 
 # Entry [1][1] of the fixture, 0.411 ns rise and 0.712 ns fall, through three
 # stages and a division by sixteen
@@ -21,7 +24,7 @@ BUFFER_PERIOD = 16 * 3 * (0.411 + 0.712)
 
 
 def built():
-    missing = [str(path.relative_to(ROOT)) for path in (LIB, VIEW) if not path.is_file()]
+    missing = [str(path.relative_to(ROOT)) for path in (LIB, VIEW, *OTHERS) if not path.is_file()]
     assert not missing, f"run make first: {', '.join(missing)} not built"
 
 
@@ -129,7 +132,7 @@ def test_tolerance_edges(factor, within):
 
 def test_rtl_period_matches_the_hand_calculation(tmp_path):
     built()
-    report = monitor.check(RTL, LIB, VIEW, runs=tmp_path)
+    report = monitor.check(RTL, LIB, VIEW, runs=tmp_path, others=OTHERS)
     assert report["verdict"] == "pass", report
     assert report["measured_period_ns"] == pytest.approx(report["hand_period_ns"], rel=monitor.TOLERANCE)
     assert [path.name for path in tmp_path.iterdir()] == [Path(report["run"]).name]
@@ -137,7 +140,7 @@ def test_rtl_period_matches_the_hand_calculation(tmp_path):
 
 def test_division_claimed_as_eight_misses(tmp_path):
     built()
-    report = monitor.check(RTL, LIB, VIEW, runs=tmp_path, division=8)
+    report = monitor.check(RTL, LIB, VIEW, runs=tmp_path, division=8, others=OTHERS)
     assert report["verdict"] == "miss"
     assert report["ratio"] == pytest.approx(2.0, rel=monitor.TOLERANCE)
 
@@ -155,30 +158,37 @@ def test_stopped_ring_reads_as_stopped(tmp_path, enable, hold_low_periods):
     period = monitor.hand_period(LIB, slew, load)
     hold_low_after = None if hold_low_periods is None else hold_low_periods * period
     with pytest.raises(monitor.RingStopped) as caught:
-        monitor.check(RTL, LIB, VIEW, runs=tmp_path, enable=enable, hold_low_after=hold_low_after)
+        monitor.check(RTL, LIB, VIEW, runs=tmp_path, enable=enable, hold_low_after=hold_low_after, others=OTHERS)
     assert caught.value.report["verdict"] == "stopped"
     assert caught.value.report["measured_period_ns"] == "stopped"
 
 
 def test_view_without_delays_ends_as_a_miss(tmp_path):
+    built()
     view = CASES / "monitor_view_without_delays.v"
-    report = monitor.check(RTL, BUFFER, view, runs=tmp_path, cell_name="pd_buf_1")
+    report = monitor.check(RTL, BUFFER, view, runs=tmp_path, cell_name="pd_buf_1", others=OTHERS)
     assert report["hand_period_ns"] == pytest.approx(BUFFER_PERIOD)
     assert report["verdict"] == "miss"
+
+
+def test_missing_other_view_fails(tmp_path):
+    built()
+    with pytest.raises(monitor.MonitorError, match="nokit_cell.v: no such file"):
+        monitor.check(RTL, LIB, VIEW, runs=tmp_path, others=[tmp_path / "nokit_cell.v"])
 
 
 def test_missing_iverilog_fails(tmp_path, monkeypatch):
     built()
     monkeypatch.setenv("PATH", "")
     with pytest.raises(monitor.MonitorError, match="iverilog is not on PATH"):
-        monitor.check(RTL, LIB, VIEW, runs=tmp_path)
+        monitor.check(RTL, LIB, VIEW, runs=tmp_path, others=OTHERS)
 
 
 # Command line
 
 def test_command_line_reports_and_makes_one_run_folder_per_run(tmp_path):
     built()
-    arguments = ["--netlist", str(RTL), "--lib", str(LIB), "--verilog-view", str(VIEW), "--report", "monitor.txt"]
+    arguments = ["--netlist", str(RTL), "--lib", str(LIB), "--verilog-view", str(VIEW), *OTHER_ARGUMENTS, "--report", "monitor.txt"]
     first = command_line(arguments, tmp_path, os.environ["PATH"])
     assert first.returncode == 0, first.stderr
     values = report_values(first.stdout)
@@ -198,7 +208,7 @@ def test_command_line_reports_and_makes_one_run_folder_per_run(tmp_path):
 ])
 def test_command_line_fails_on_a_miss_or_a_garbled_header(tmp_path, extra, view, message):
     built()
-    arguments = ["--netlist", str(RTL), "--lib", str(LIB), "--verilog-view", str(view), *extra]
+    arguments = ["--netlist", str(RTL), "--lib", str(LIB), "--verilog-view", str(view), *OTHER_ARGUMENTS, *extra]
     result = command_line(arguments, tmp_path, os.environ["PATH"])
     assert result.returncode != 0
     assert message in result.stderr
@@ -211,7 +221,7 @@ def test_command_line_fails_on_a_stopped_ring(tmp_path):
     text = RTL.read_text()
     assert text.count(".A(mon_en)") == 1
     netlist.write_text(text.replace(".A(mon_en)", ".A(1'b0)"))
-    arguments = ["--netlist", str(netlist), "--lib", str(LIB), "--verilog-view", str(VIEW), "--report", "monitor.txt"]
+    arguments = ["--netlist", str(netlist), "--lib", str(LIB), "--verilog-view", str(VIEW), *OTHER_ARGUMENTS, "--report", "monitor.txt"]
     result = command_line(arguments, tmp_path, os.environ["PATH"])
     assert result.returncode != 0
     assert "ring is stopped" in result.stderr
@@ -223,7 +233,7 @@ def test_command_line_fails_on_a_stopped_ring(tmp_path):
 
 def test_command_line_without_iverilog_fails(tmp_path):
     built()
-    arguments = ["--netlist", str(RTL), "--lib", str(LIB), "--verilog-view", str(VIEW)]
+    arguments = ["--netlist", str(RTL), "--lib", str(LIB), "--verilog-view", str(VIEW), *OTHER_ARGUMENTS]
     result = command_line(arguments, tmp_path, path="")
     assert result.returncode != 0
     assert "iverilog is not on PATH" in result.stderr
@@ -234,5 +244,5 @@ def test_command_line_without_iverilog_fails(tmp_path):
 def test_routed_netlist_runs_at_the_hand_period(tmp_path):
     assert ROUTED.is_file(), f"the flow has not run: {ROUTED.relative_to(ROOT)} does not exist"
     built()
-    report = monitor.check(ROUTED, LIB, VIEW, runs=tmp_path)
+    report = monitor.check(ROUTED, LIB, VIEW, runs=tmp_path, others=OTHERS)
     assert report["verdict"] == "pass", report

@@ -12,8 +12,9 @@ export VERILOG_FILES = $(here)pe_port4.v
 export SDC_FILE = $(here)pe_port4.sdc
 
 # Our row cells beside the kit's
-export ADDITIONAL_LEFS = $(project)/build/lef/pe_sfdly_1.lef
-export ADDITIONAL_GDS = $(project)/build/gds/pe_sfdly_1.gds
+row_cells := pe_sfdly_1 pe_psf_4
+export ADDITIONAL_LEFS = $(foreach cell,$(row_cells),$(project)/build/lef/$(cell).lef)
+export ADDITIONAL_GDS = $(foreach cell,$(row_cells),$(project)/build/gds/$(cell).gds)
 export ADDITIONAL_TYP_LIBS = $(project)/build/lib/peak_damper_rows_typ_1p20V_3p30V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(project)/build/lib/peak_damper_rows_slow_1p08V_3p00V_125C.lib
 

@@ -1,6 +1,8 @@
 // pe_port4: the four-bit output port of peak-damper, first version. The
-// data, filter-select and bias-code bits are held in kit flip-flops whose
-// outputs go to block pins until the filters and pads exist. A ring of three
+// data, filter-select and bias-code bits are held in kit flip-flops. Lane 0
+// passes the positive spike filter pe_psf_4, set by the two select bits, and
+// the other outputs go straight to block pins until their filters, buffers
+// and pads exist. A ring of three
 // pe_sfdly_1 cells, closed by a NAND that enables it, runs freely and is
 // divided by sixteen in a ripple of four flip-flops, so mon_out's period is
 // sixteen ring periods and tracks the unit delay (about 40 ns at the typical
@@ -23,7 +25,9 @@ module pe_port4 (
 );
 
     // Data bits
-    sg13g2_dfrbp_1 data_q0 (.CLK(clk), .RESET_B(rst_n), .D(d[0]), .Q(q[0]), .Q_N());
+    wire lane_0;
+
+    sg13g2_dfrbp_1 data_q0 (.CLK(clk), .RESET_B(rst_n), .D(d[0]), .Q(lane_0), .Q_N());
     sg13g2_dfrbp_1 data_q1 (.CLK(clk), .RESET_B(rst_n), .D(d[1]), .Q(q[1]), .Q_N());
     sg13g2_dfrbp_1 data_q2 (.CLK(clk), .RESET_B(rst_n), .D(d[2]), .Q(q[2]), .Q_N());
     sg13g2_dfrbp_1 data_q3 (.CLK(clk), .RESET_B(rst_n), .D(d[3]), .Q(q[3]), .Q_N());
@@ -33,6 +37,9 @@ module pe_port4 (
     sg13g2_dfrbp_1 sel_q1 (.CLK(clk), .RESET_B(rst_n), .D(sel_d[1]), .Q(sel[1]), .Q_N());
     sg13g2_dfrbp_1 code_q0 (.CLK(clk), .RESET_B(rst_n), .D(code_d[0]), .Q(code[0]), .Q_N());
     sg13g2_dfrbp_1 code_q1 (.CLK(clk), .RESET_B(rst_n), .D(code_d[1]), .Q(code[1]), .Q_N());
+
+    // Lane 0 spike filter
+    pe_psf_4 filter_0 (.A(lane_0), .S0(sel[0]), .S1(sel[1]), .Y(q[0]));
 
     // Delay monitor ring
     wire ring_0, ring_1, ring_2, ring_3;

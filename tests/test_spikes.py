@@ -1,0 +1,267 @@
+from pathlib import Path
+
+import pytest
+
+from peak_damper import characterize as char
+from peak_damper import liberty, ring, sizes, spikes
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+TYPICAL = char.pick_corners(["typ_1p20V_3p30V_25C"])[0]
+VDD = 1.2
+NETLIST = ROOT / "build" / "extracted" / "pe_psf_4.spice"
+LIB = ROOT / "build" / "lib" / f"peak_damper_rows_{TYPICAL.name}.lib"
+
+
+def built():
+    missing = [str(path.relative_to(ROOT)) for path in (NETLIST, LIB) if not path.is_file()]
+    assert not missing, f"run make extract lib first: {', '.join(missing)} not built"
+
+
+def bench(tmp_path):
+    models = char.kit_models(TYPICAL)
+    return spikes.Bench("pe_psf_4", models.header + f"\n.temp {TYPICAL.temp:g}", [NETLIST], TYPICAL.vdd,
+                        models.spiceinit, tmp_path)
+
+
+# Verdicts
+
+@pytest.mark.parametrize("peak, removed", [
+    (0.1 * VDD - 0.001, True),
+    (0.1 * VDD, True),
+    (0.1 * VDD + 0.001, False),
+])
+def test_removed_is_within_a_tenth_of_the_rail(peak, removed):
+    assert spikes.removed(peak, VDD) is removed
+    assert spikes.is_miss(spikes.Case(0, "spike", 405), peak, VDD) is not removed
+
+
+@pytest.mark.parametrize("peak, passed", [
+    (0.9 * VDD - 0.001, False),
+    (0.9 * VDD, False),
+    (0.9 * VDD + 0.001, True),
+])
+def test_passed_crosses_nine_tenths(peak, passed):
+    assert spikes.passed(peak, VDD) is passed
+    assert spikes.is_miss(spikes.Case(0, "pulse", 495), peak, VDD) is not passed
+
+
+def test_a_peak_between_the_bounds_misses_both_cases():
+    assert spikes.is_miss(spikes.Case(1, "spike", 810), 0.6, VDD)
+    assert spikes.is_miss(spikes.Case(1, "pulse", 990), 0.6, VDD)
+
+
+def test_unknown_case_kind_fails():
+    with pytest.raises(spikes.SpikeError, match="neither spike nor pulse"):
+        spikes.is_miss(spikes.Case(0, "glitch", 400), 0.0, VDD)
+
+
+def test_cases_are_nine_and_eleven_tenths_of_each_setting():
+    widths = {(case.code, case.kind): case.width_ps for case in spikes.cases()}
+    assert widths[(0, "spike")] == pytest.approx(405)
+    assert widths[(0, "pulse")] == pytest.approx(495)
+    assert widths[(3, "spike")] == pytest.approx(1620)
+    assert widths[(3, "pulse")] == pytest.approx(1980)
+    assert len(widths) == 8
+
+
+def test_misses_are_counted_by_kind_in_code_order():
+    results = {
+        spikes.Case(2, "spike", 1215): 1.1,
+        spikes.Case(0, "spike", 405): 0.05,
+        spikes.Case(0, "pulse", 495): 0.5,
+        spikes.Case(1, "pulse", 990): 1.19,
+    }
+    counts, missed = spikes.count_misses(results, VDD)
+    assert counts == {"spike": 1, "pulse": 1}
+    assert [(case.code, case.kind) for case in missed] == [(0, "pulse"), (2, "spike")]
+
+
+def test_a_peak_that_is_no_number_fails_the_count():
+    with pytest.raises(spikes.SpikeError, match="not a number"):
+        spikes.count_misses({spikes.Case(0, "spike", 405): float("nan")}, VDD)
+
+
+@pytest.mark.parametrize("thresholds, code", [
+    ({0: 460.0, 3: 1500.0}, 3),
+    ({0: 400.0, 3: 1750.0}, 0),
+    ({3: 1500.0, 0: 460.0}, 3),
+    ({3: 1750.0, 0: 400.0}, 0),
+])
+def test_worst_share_is_the_farthest_from_its_setting_in_either_order(thresholds, code):
+    worst, share = spikes.worst_share(thresholds)
+    assert worst == code
+    assert share == pytest.approx(thresholds[code] / spikes.SETTINGS_PS[code])
+
+
+def test_worst_share_of_nothing_fails():
+    with pytest.raises(spikes.SpikeError, match="no threshold"):
+        spikes.worst_share({})
+
+
+def test_report_lists_one_line_per_miss():
+    peaks = {case: spikes.Peak(1.19 if case.kind == "pulse" else 0.0, 70.0, 10.0) for case in spikes.cases()}
+    peaks[spikes.Case(1, "spike", 810)] = spikes.Peak(0.5, 70.0, 10.0)
+    peaks[spikes.Case(3, "pulse", 1980)] = spikes.Peak(0.2, 70.0, 25.0)
+    result = spikes.Result(peaks, {code: 1.0 * s for code, s in enumerate(spikes.SETTINGS_PS)}, {code: 70.0 for code in range(4)})
+    figures, misses = spikes.report("psf", "typ", VDD, result)
+    assert "psf_removal_misses = 1" in figures
+    assert "psf_pass_misses = 1" in figures
+    assert "psf_pulse_energy_code3_fj = 30.00" in figures
+    assert misses == [
+        "typ code 1 spike of 810 ps: the output reaches 0.500 V, above 0.120 V (10% of VDD)",
+        "typ code 3 pulse of 1980 ps: the output peaks at 0.200 V, below 1.080 V (90% of VDD)",
+    ]
+    # Sign-off reads every "name = number" line, so a miss line carries no equals sign.
+    assert not any("=" in line for line in misses)
+
+
+# Decks and logs
+
+def test_deck_sets_the_select_pins_by_code():
+    text = spikes.deck("pe_psf_4", "* models", ["x.spice"], VDD, 2, 1350, 5e-15)
+    assert "v_s0 s0 0 0\n" in text
+    assert "v_s1 s1 0 1.2\n" in text
+    assert "x_dut a s0 s1 y vdd vss pe_psf_4" in text
+    assert "1250p 1)" in text
+
+
+@pytest.mark.parametrize("code", [-1, 4])
+def test_deck_refuses_a_code_out_of_range(code):
+    with pytest.raises(spikes.SpikeError, match="is not one of 0 to 3"):
+        spikes.deck("pe_psf_4", "* models", ["x.spice"], VDD, code, 500, 5e-15)
+
+
+def test_deck_refuses_a_pulse_shorter_than_its_ramps():
+    with pytest.raises(spikes.SpikeError, match="shorter than its"):
+        spikes.deck("pe_psf_4", "* models", ["x.spice"], VDD, 0, 90, 5e-15)
+
+
+def test_log_gives_peak_and_overlap():
+    found = spikes.parse((CASES / "spikes_run.txt").read_text(), "run.log")
+    assert found.volts == pytest.approx(1.1342)
+    assert found.overlap_ps == pytest.approx(80.0)
+    assert found.charge_fc == pytest.approx(21.5)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("spikes_run_garbled.txt", "not a number"),
+    ("spikes_run_stopped.txt", "stopped before the end"),
+    ("spikes_run_no_peak.txt", "no single peak"),
+    ("spikes_run_no_charge.txt", "no supply charge"),
+])
+def test_bad_logs_fail(name, message):
+    with pytest.raises(spikes.SpikeError, match=message):
+        spikes.parse((CASES / name).read_text(), name)
+
+
+def test_empty_log_fails():
+    with pytest.raises(spikes.SpikeError, match="stopped before the end"):
+        spikes.parse("", "empty.log")
+
+
+class Synthetic(spikes.Bench):
+    """A filter whose output reaches VDD exactly when the pulse outlasts a set threshold."""
+
+    def __init__(self, threshold_ps):
+        super().__init__("pe_psf_4", "", [], VDD, "", Path("."))
+        self.threshold_ps = threshold_ps
+
+    def peak(self, code, width_ps, name):
+        self.runs += 1
+        return spikes.Peak(VDD if width_ps >= self.threshold_ps else 0.0, 60.0, 100.0)
+
+
+@pytest.mark.parametrize("threshold", [470.0, 404.0, 496.0, 150.0, 1700.0])
+def test_search_finds_the_threshold_inside_and_outside_the_cases(threshold):
+    _, found, _ = Synthetic(threshold).code(0)
+    assert found == pytest.approx(threshold, abs=1.0)
+    assert found >= threshold
+
+
+@pytest.mark.parametrize("threshold, message", [
+    (100.0, "already passes, so the threshold is below the search"),
+    (1900.0, "does not pass, so the threshold is above the search"),
+])
+def test_threshold_outside_the_search_fails(threshold, message):
+    with pytest.raises(spikes.SpikeError, match=message):
+        Synthetic(threshold).code(0)
+
+
+def test_command_line_fails_without_a_netlist(tmp_path, capsys):
+    code = spikes.main(["--corner", TYPICAL.name, "--netlist", str(tmp_path / "none.spice"), "--work", str(tmp_path)])
+    assert code == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
+def test_command_line_fails_on_an_unknown_corner(tmp_path, capsys):
+    code = spikes.main(["--corner", "nokit_corner", "--work", str(tmp_path)])
+    assert code == 1
+    assert "no corner nokit_corner" in capsys.readouterr().err
+
+
+# Runs on the extracted filter
+
+def code_0_group(kind):
+    library = liberty.read_liberty(LIB)
+    cell = liberty.cell(library, "pe_psf_4")
+    groups = [group for group in liberty.pin(cell, "Y").children(kind)
+              if group.attributes.get("when", "").strip('"').replace(" ", "") in ("!S0&!S1", "!S1&!S0")]
+    assert len(groups) == 1, f"{LIB} has {len(groups)} {kind} groups of Y at code 0"
+    return library, groups[0]
+
+
+BENCH_SLEW_NS = spikes.RAMP_PS * (char.SLEW_UPPER - char.SLEW_LOWER) / 1000
+BENCH_LOAD_PF = sizes.LOADS["filter_spikes"] * 1e12
+
+
+def test_pulse_energy_at_code_0_against_the_liberty(tmp_path):
+    # A passed pulse is one rise and one fall of Y: Liberty's internal
+    # energy of both edges, and the load's C V^2 taken on the rise.
+    built()
+    found, _, _ = bench(tmp_path).code(0)
+    pulse = next(peak for case, peak in found.items() if case.kind == "pulse")
+    library, group = code_0_group("internal_power")
+    edges = sum(ring.delay(liberty.table(library, group, kind), BENCH_SLEW_NS, BENCH_LOAD_PF) for kind in ("rise_power", "fall_power"))
+    hand = edges * 1000 + sizes.LOADS["filter_spikes"] * VDD ** 2 * 1e15
+    assert pulse.charge_fc * VDD == pytest.approx(hand, rel=0.25)
+
+
+def test_threshold_steps_against_the_liberty(tmp_path):
+    # From code 0 to code 3 the tap passes three more stages, so the
+    # threshold grows by what the Liberty's rise delay grows. 10% catches a
+    # factor of two, and the fall delays, which hardly change with the code,
+    # would give no step at all.
+    built()
+    result = spikes.run(bench(tmp_path), codes=[0, 3], jobs=2)
+    library = liberty.read_liberty(LIB)
+    cell = liberty.cell(library, "pe_psf_4")
+    rises = {}
+    for group in liberty.pin(cell, "Y").children("timing"):
+        when = group.attributes.get("when", "").strip('"').replace(" ", "")
+        rises[when] = ring.delay(liberty.table(library, group, "cell_rise"), BENCH_SLEW_NS, BENCH_LOAD_PF) * 1000
+    step = rises["S0&S1"] - rises["!S0&!S1"]
+    assert result.thresholds[3] - result.thresholds[0] == pytest.approx(step, rel=0.10)
+
+
+def test_threshold_parts_the_verdicts(tmp_path):
+    # A second pair of runs, 2% either side of the searched threshold
+    built()
+    run = bench(tmp_path)
+    _, threshold, _ = run.code(0)
+    assert not spikes.passed(run.peak(0, 0.98 * threshold, "below").volts, VDD)
+    assert spikes.passed(run.peak(0, 1.02 * threshold, "above").volts, VDD)
+
+
+def test_overlap_at_the_threshold_against_a_long_pulse(tmp_path):
+    # In a long pulse the tap rises d_tap after A and the copy falls d_copy
+    # after A falls, so a pulse of the threshold's width overlaps by
+    # threshold + d_copy - d_tap at the AND's inputs.
+    built()
+    run = bench(tmp_path)
+    _, threshold, overlap = run.code(0)
+    long = 2000.0
+    at_long = run.peak(0, long, "long")
+    hand = at_long.overlap_ps - long + threshold
+    assert overlap == pytest.approx(hand, abs=5.0)
+    assert 0 < overlap < threshold
