@@ -33,17 +33,23 @@ First review
        routed:uses/pe_sfdly_1 then fails because the block holds no
        pe_sfdly_1 (``signoff run --only faults`` of this change). A flow run
        without the hook showed where they go: the resizer removed all three
-       cells of the monitor ring at global placement (RSZ-0026). The filters
-       and buffers join the block with their cells.
+       cells of the monitor ring at global placement (RSZ-0026). pe_psf_4
+       is kept the same way in lane 0 (routed:uses/pe_psf_4), and the other
+       filters and the buffers join the block with their cells.
    * - 2
      - The 4:1 tap select delays only the tap path, so each threshold grows by
        about 140 ps and no stage delay meets all four windows.
      - high
      - A reaches the AND through a matched copy of the select. The stage is
        aimed at about 415 ps and the AND's overlap kept under 90 ps.
-     - pe_psf_4 and pe_nsf_4, not built yet. pe_sfdly_1 is at 416.5 ps
-       (unit_delay bench, typical corner, ``signoff sim`` on the extracted
-       cell).
+     - The filter_spikes bench of ``signoff run`` on the extracted pe_psf_4
+       prints the threshold of every code. At the typical corner they are
+       1.049, 1.012, 1.023 and 0.996 times the settings, with 57.7 ps of
+       overlap at the AND. The first layout had no inverters on the AND's
+       inputs, and the filter_spikes bench on its extraction gave 1.15 at
+       code 0, because the select's slow edges stretched the overlap to
+       about 87 ps. Each AND input therefore gained two small inverters.
+       pe_nsf_4 comes with its cell.
    * - 3
      - Three inverters invert, so taps alternate in polarity and Y = A fails.
      - high
@@ -64,13 +70,18 @@ First review
      - Every fault patch edits the schematic and the layout script, and its
        build remakes CDL, GDS and extraction. Each names a row that passes
        on a clean copy.
-     - The three faults come with pe_psf_4, pe_iopad_ws and pe_vbgen.
+     - The fault psf_select_swap swaps S0 and S1 in the schematic and the
+       layout script, its build remakes CDL, GDS and extraction, and
+       spec:psf_spikes_kept must fail (``signoff run``, faults). The faults
+       of pe_iopad_ws and pe_vbgen come with their cells.
    * - 6
      - A positive filter followed by a negative one passes a low spike whole,
        because the AND repeats it one setting later.
      - high
      - One filter per lane, never two in series.
-     - pe_port4's lanes and filter_spikes, not built yet.
+     - Lane 0 of pe_port4 holds one pe_psf_4. The other lanes and
+       filter_spikes on each lane's chain come with pe_nsf_4 and the pad
+       slice.
    * - 7
      - VBN and VBP come from ladder taps of tens of kilohms. Three pads
        switching together pull VBN down for several nanoseconds.
@@ -91,8 +102,10 @@ First review
      - high
      - The filter area row allows 84.4 um2 with 67.5 um2 as a stretch, and
        the unit delay is bounded by the kit's dlygate4sd3_1.
-     - sfdly_area is met at 14.515 um2 (8 sites, ``signoff run``). The
-       filter rows come with the filters.
+     - sfdly_area is met at 14.515 um2 (8 sites, ``signoff run``).
+       pe_psf_4 misses psf_area at 121.56 um2 (67 sites, peak_damper.area),
+       because its select, the select's copy and the AND take 35 sites, and
+       the row stands in signoff/pending. pe_nsf_4 comes with its cell.
    * - 10
      - Characterising one grid point per ngspice process costs 48 minutes on
        2 cores before anything else runs.

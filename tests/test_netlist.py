@@ -9,10 +9,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_committed_cdl_has_table_sizes():
+    # A filter's CDL carries the pe_sfdly_1 subcircuit of its stages too.
     for cdl in sorted((ROOT / "views" / "cdl").glob("*.cdl")):
-        seen = netlist.check(cdl.read_text())
-        cell = cdl.stem
-        expected = {key for key in sizes.DEVICES if key.startswith(f"{cell}.")}
+        text = cdl.read_text()
+        seen = netlist.check(text)
+        subcircuits = {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
+        assert cdl.stem in subcircuits, cdl.name
+        expected = {key for key in sizes.DEVICES if key.split(".")[0] in subcircuits}
         assert seen == expected, cdl.name
 
 

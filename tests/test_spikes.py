@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -16,6 +17,14 @@ LIB = ROOT / "build" / "lib" / f"peak_damper_rows_{TYPICAL.name}.lib"
 def built():
     missing = [str(path.relative_to(ROOT)) for path in (NETLIST, LIB) if not path.is_file()]
     assert not missing, f"run make extract lib first: {', '.join(missing)} not built"
+
+
+@pytest.fixture(scope="module")
+def code_0(tmp_path_factory):
+    """The bench at code 0 at the typical corner, run once for the tests below: (bench, cases, threshold, overlap)."""
+    built()
+    run = bench(tmp_path_factory.mktemp("code_0"))
+    return (run, *run.code(0))
 
 
 def bench(tmp_path):
@@ -215,11 +224,11 @@ BENCH_SLEW_NS = spikes.RAMP_PS * (char.SLEW_UPPER - char.SLEW_LOWER) / 1000
 BENCH_LOAD_PF = sizes.LOADS["filter_spikes"] * 1e12
 
 
-def test_pulse_energy_at_code_0_against_the_liberty(tmp_path):
+def test_pulse_energy_at_code_0_against_the_liberty(code_0):
     # A passed pulse is one rise and one fall of Y: Liberty's internal
     # energy of both edges, and the load's C V^2 taken on the rise.
     built()
-    found, _, _ = bench(tmp_path).code(0)
+    _, found, _, _ = code_0
     pulse = next(peak for case, peak in found.items() if case.kind == "pulse")
     library, group = code_0_group("internal_power")
     edges = sum(ring.delay(liberty.table(library, group, kind), BENCH_SLEW_NS, BENCH_LOAD_PF) for kind in ("rise_power", "fall_power"))
@@ -244,22 +253,84 @@ def test_threshold_steps_against_the_liberty(tmp_path):
     assert result.thresholds[3] - result.thresholds[0] == pytest.approx(step, rel=0.10)
 
 
-def test_threshold_parts_the_verdicts(tmp_path):
+def test_threshold_parts_the_verdicts(code_0):
     # A second pair of runs, 2% either side of the searched threshold
-    built()
-    run = bench(tmp_path)
-    _, threshold, _ = run.code(0)
+    run, _, threshold, _ = code_0
     assert not spikes.passed(run.peak(0, 0.98 * threshold, "below").volts, VDD)
     assert spikes.passed(run.peak(0, 1.02 * threshold, "above").volts, VDD)
 
 
-def test_overlap_at_the_threshold_against_a_long_pulse(tmp_path):
+def and_alone_overlap(folder, ramp_ps, halvings=10):
+    """Least overlap of ideal ramps on the AND's inputs that takes Y past 90% of VDD, by bisection."""
+    models = char.kit_models(TYPICAL)
+    device = {key: sizes.device(f"pe_psf_4.{key}") for key in ("mna1", "mna2", "mpa1", "mpa2", "mny", "mpy")}
+
+    def line(name, drain, gate, source, body, key):
+        entry = device[key]
+        return f"x{name} {drain} {gate} {source} {body} {entry['model']} w={entry['w']}u l={entry['l']}u"
+
+    def peak(overlap, name):
+        text = "\n".join([
+            "* the AND of pe_psf_4 alone", models.header, f".temp {TYPICAL.temp:g}",
+            f"v_vdd vdd 0 {VDD}", f"v_tap and_tap 0 pwl(0 0 1n 0 {1000 + ramp_ps}p {VDD})",
+            f"v_copy and_copy 0 pwl(0 {VDD} {1000 + overlap}p {VDD} {1000 + overlap + ramp_ps}p 0)",
+            line("a1", "nd", "and_tap", "x", "0", "mna1"), line("a2", "x", "and_copy", "0", "0", "mna2"),
+            line("pa1", "nd", "and_tap", "vdd", "vdd", "mpa1"), line("pa2", "nd", "and_copy", "vdd", "vdd", "mpa2"),
+            line("ny", "y", "nd", "0", "0", "mny"), line("py", "y", "nd", "vdd", "vdd", "mpy"),
+            f"c_y y 0 {sizes.LOADS['filter_spikes']}",
+            ".control", "tran 1p 3n", "meas tran peak max v(y)", 'echo "and peak $&peak"', "quit", ".endc", ".end", ""])
+        log_text, _ = char.run_ngspice(folder / name, text, models.spiceinit, 120)
+        return float(re.search(r"^and peak (\S+)$", log_text, re.M)[1])
+
+    low, high = 0.0, 300.0
+    for step in range(halvings):
+        middle = (low + high) / 2
+        if spikes.passed(peak(middle, f"and{step}"), VDD):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def crossing(times, values, level, rising):
+    for at in range(1, len(times)):
+        before, after = values[at - 1], values[at]
+        if (before < level <= after) if rising else (before > level >= after):
+            return times[at - 1] + (level - before) * (times[at] - times[at - 1]) / (after - before)
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V")
+
+
+def test_overlap_from_the_waves_at_the_threshold(code_0, tmp_path):
+    # A second run at the threshold writes the AND's inputs out, and the
+    # crossings are found here rather than by ngspice's meas.
+    run, _, threshold, overlap = code_0
+    text = spikes.deck("pe_psf_4", run.header, run.netlists, VDD, 0, threshold, run.load)
+    text = text.replace('echo "spikes done"', "wrdata waves.txt v(x_dut.and_tap) v(x_dut.and_copy)\necho \"spikes done\"")
+    char.run_ngspice(tmp_path / "waves", text, run.spiceinit, spikes.TIMEOUT)
+    rows = [[float(word) for word in row.split()] for row in (tmp_path / "waves" / "waves.txt").read_text().splitlines()]
+    times, tap, copy = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+    rises, falls = crossing(times, tap, VDD / 2, True), crossing(times, copy, VDD / 2, False)
+    assert overlap == pytest.approx((falls - rises) * 1e12, abs=2.0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the AND alone, with no wiring and 50 ps ramps, needs 40.4 ps, "
+                                       "against 57.7 ps in the extracted cell at the typical corner")
+def test_overlap_against_the_and_alone(code_0, tmp_path):
+    # A second simulation: the NAND and inverter of the size table, no
+    # wiring, driven by 50 ps ramps, about what the inverters before the AND
+    # give. 30% catches a factor of two and an overlap of the wrong sign.
+    overlap = code_0[3]
+    assert overlap == pytest.approx(and_alone_overlap(tmp_path, 50.0), rel=0.30)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the tap and the copy couple at the AND's inputs (0.54 fF), so "
+                                       "edges 58 ps apart slow each other by about 20 ps in all, which a long pulse "
+                                       "does not show (57.7 against 77.5 ps at the typical corner)")
+def test_overlap_at_the_threshold_against_a_long_pulse(code_0):
     # In a long pulse the tap rises d_tap after A and the copy falls d_copy
     # after A falls, so a pulse of the threshold's width overlaps by
     # threshold + d_copy - d_tap at the AND's inputs.
-    built()
-    run = bench(tmp_path)
-    _, threshold, overlap = run.code(0)
+    run, _, threshold, overlap = code_0
     long = 2000.0
     at_long = run.peak(0, long, "long")
     hand = at_long.overlap_ps - long + threshold

@@ -7,7 +7,8 @@ peak-damper is a cell library for IHP SG13G2 that carries a data bit off chip. A
 | cell | placed in | function | state |
 |---|---|---|---|
 | pe_sfdly_1 | core row | unit delay, Y = A | drawn, characterised |
-| pe_psf_4, pe_nsf_4 | core row | positive and negative spike filters | not built |
+| pe_psf_4 | core row | positive spike filter, Y = A with high pulses shorter than the setting removed | drawn, characterised, in lane 0 of pe_port4 |
+| pe_nsf_4 | core row | negative spike filter | not built |
 | pe_tbuf_8, pe_tbuf_16 | core row | tapered buffers | not built |
 | pe_iopad_ws, pe_iopad_plain | pad ring | wave-shaped and plain output pads | not built |
 | pe_vbgen, pe_clamp, pe_railfill, pe_ioslice_4 | pad ring | bias, rail clamp, rail fill, four-pad slice | not built |
@@ -26,11 +27,31 @@ Four inverters in 8 sites (3.84 um by 3.78 um, 14.515 um2). Stages 2 and 3 have 
 | supply energy of one rise and one fall, typical | 33.0 fJ | 50.1 fJ |
 | area | 14.515 um2 | 16.33 um2 |
 
+### pe_psf_4
+
+A high pulse on A reaches Y only when it outlasts the setting that S1 S0 choose, 450, 900, 1350 or 1800 ps for codes 0 to 3. Four stages of the pe_sfdly_1 circuit delay A, a transmission-gate 4:1 select picks the tap after stage code + 1, and an AND passes Y only while A and the tap are both high. A reaches the AND through a matched copy of the select whose four inputs are all A, so the select's delay is in both AND inputs and cancels. Two small inverters restore each AND input, so that the select's slow edges do not stretch the AND's overlap. The falling edge of A is not delayed. The schematic instantiates the pe_sfdly_1 symbol four times, and the layout draws the same stage four times in one flat cell.
+
+The filter_spikes bench (benches/filter_spikes.py) drives the extracted filter with a spike of 0.9 times each setting, which must leave Y within 10% of VSS, and a pulse of 1.1 times it, which must take Y past 90% of VDD, into 5 fF. It then searches the threshold of each code, the shortest pulse that takes Y past 90% of VDD, and the overlap at that threshold, the time from the tap's rise to the copy's fall at the AND's inputs. Sign-off runs it at both corners, and it writes its misses, one line each, to build/filter_spikes, which CI prints. `make kit-filter` runs the same bench on the kit composite of benches/kit_psf_4.spice (four sg13g2_dlygate4sd3_1, one sg13g2_mux4_1 and one sg13g2_and2_1, A straight into the AND) from the kit's extracted cells. Figures from the filter_spikes bench in `signoff run` and from `make kit-filter`:
+
+| figure | pe_psf_4, typical | pe_psf_4, slow | kit composite, typical | kit composite, slow |
+|---|---|---|---|---|
+| threshold at code 0 (450 ps) | 472.0 ps (1.049) | 753.4 ps (1.674) | 621.6 ps (1.381) | 988.1 ps (2.196) |
+| threshold at code 1 (900 ps) | 911.1 ps (1.012) | 1485.7 ps (1.651) | 993.2 ps (1.104) | 1582.4 ps (1.758) |
+| threshold at code 2 (1350 ps) | 1380.8 ps (1.023) | 2259.2 ps (1.674) | 1375.2 ps (1.019) | 2195.9 ps (1.627) |
+| threshold at code 3 (1800 ps) | 1793.4 ps (0.996) | 2948.2 ps (1.638) | 1736.5 ps (0.965) | 2773.9 ps (1.541) |
+| AND overlap at the threshold | 57.6 to 57.7 ps | 95.2 to 95.7 ps | | |
+| spikes of 0.9 times that reach Y | 0 | 0 | 0 | 0 |
+| pulses of 1.1 times that are lost | 0 | 4 | 2 | 4 |
+| supply energy of the pulse of 1.1 times, codes 0 to 3, into 5 fF | 168.3 to 179.9 fJ | | 194.0 to 208.5 fJ | |
+| area | 121.56 um2 (67 sites) | | 112.49 um2 | |
+
+At the typical corner every threshold lies within 10% of its setting, which the kit composite misses at codes 0 and 1 because its select delays only the tap. At the slow corner the plain stages stretch about 1.6 times, so every pulse of 1.1 times a setting is lost there (signoff/pending), as it is with the kit composite. The cell is also over the area row of 84.4 um2, because the select, its copy and the AND take 35 sites beside the 32 of the stages. The filter stage study is to bring both within their rows.
+
 ### pe_port4
 
-The first version of the port block holds kit flip-flops (sg13g2_dfrbp_1) for the four data bits, the two filter-select bits and the two bias-code bits, whose outputs go to block pins until the filters, buffers and pads exist. It also holds the delay monitor. A ring of three pe_sfdly_1 cells is closed by a kit sg13g2_nand2_1 whose other input is the enable mon_en, and a ripple of four kit flip-flops divides it by sixteen into mon_out.
+The first version of the port block holds kit flip-flops (sg13g2_dfrbp_1) for the four data bits, the two filter-select bits and the two bias-code bits. Lane 0 passes pe_psf_4, set by the two select flip-flops, and the other outputs go to block pins until their filters, buffers and pads exist. It also holds the delay monitor. A ring of three pe_sfdly_1 cells is closed by a kit sg13g2_nand2_1 whose other input is the enable mon_en, and a ripple of four kit flip-flops divides it by sixteen into mon_out.
 
-OpenROAD-flow-scripts places and routes the block from flow/pe_port4/ with our LEF, GDS and Liberty beside the kit's. The hook keep.tcl connects VDD and VSS and then sets dont_touch on every pe_* instance, every mon_* kit cell and the ring's nets before floorplanning, because the resizer treats our Y = A cells as buffers and removes them. The pe_* cells are in DONT_USE_CELLS, the clock tree is built for clk alone, the fill cells are sg13g2_fill_1 and sg13g2_fill_2, and the router's seed is fixed. The die is 170 um square with a 100 um core, which leaves room for the kit's TopMetal stripes and power ring.
+OpenROAD-flow-scripts places and routes the block from flow/pe_port4/ with our LEF, GDS and Liberty beside the kit's. The hook keep.tcl connects VDD and VSS and then sets dont_touch on every pe_* instance, every mon_* kit cell and the ring's nets before floorplanning, because the resizer treats our Y = A cells as buffers and removes them. The pe_* cells are in DONT_USE_CELLS, the clock tree is built for clk alone, the fill cells are sg13g2_fill_1 and sg13g2_fill_2, and the router's seed is fixed. The die is 170 um square with a 100 um core, which leaves room for the kit's TopMetal stripes and power ring. Where a TopMetal1 stripe crosses a row, the kit's grid drops a via stack onto the rails with a Metal2 pad 0.29 um tall, so our cells keep their Metal2 0.355 um from each rail's centre line, and the LEF writer refuses a cell that does not. A first layout of pe_psf_4 had Metal2 0.305 um from its VSS rail and failed M2.b in the routed block.
 
 Three stages give a ring that the divider follows at the slow corner with a wide margin. A single stage would still work (a margin of 2.7 at the slow corner from `python3 -m peak_damper.ring --stages 1 --corner slow_1p08V_3p00V_125C`), but three keep the first flip-flop's clock pulses far from its limits. Figures from `make ring`, ngspice on the extracted cells (three pe_sfdly_1, the NAND and the four flip-flops, without the routed wires):
 
@@ -43,7 +64,7 @@ Three stages give a ring that the divider follows at the slow corner with a wide
 | the flip-flop's minimum pulse width, high and low | 0.144 and 0.163 ns | 0.239 and 0.273 ns |
 | least margin over the flip-flop's limits | 7.8 | 7.6 |
 
-`make monitor` simulates the routed netlist in Icarus Verilog with our Verilog view and compares mon_out's period with a hand calculation from the typical Liberty at the view's stated entry. It gave 47.664 ns against 47.625 ns. The view's delays are taken at 0.0234 pF, far above the ring's real load, so this period is longer than the ngspice one and checks the netlist and the division, not the speed.
+`make monitor` simulates the routed netlist in Icarus Verilog with our Verilog views and compares mon_out's period with a hand calculation from the typical Liberty at the view's stated entry. It gave 47.664 ns against 47.625 ns. The view's delays are taken at 0.0234 pF, far above the ring's real load, so this period is longer than the ngspice one and checks the netlist and the division, not the speed.
 
 ## Tools
 
@@ -75,6 +96,8 @@ make test     # the Python tests, then signoff run signoff/peak_damper.toml
 make block    # place and route pe_port4 into build/pe_port4
 make monitor  # the delay monitor of the routed netlist in Icarus Verilog
 make ring     # the monitor ring in ngspice at both corners
+make misses   # the filter_spikes misses that the last sign-off run wrote
+make kit-filter  # the filter_spikes bench on the kit composite of pe_psf_4
 ```
 
 The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specification's and are never edited. CI runs `.ci/run`, which installs what the project needs and calls `make test` after the build.
@@ -85,8 +108,8 @@ The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specifi
 |---|---|
 | xschem/ | schematics, symbols and the xschemrc |
 | layout/ | klayout.db scripts and the row template |
-| peak_damper/ | the size table, the netlist, LEF, Liberty, Verilog, datasheet and area-table writers |
-| benches/ | ngspice decks that sign-off runs on the extracted cells |
+| peak_damper/ | the size table, the netlist, LEF, Liberty, Verilog, datasheet and area-table writers, the filter_spikes bench and the monitor checks |
+| benches/ | ngspice decks and the filter_spikes command that sign-off runs on the extracted cells, and the kit composite of the filter |
 | flow/pe_port4/ | the port block's RTL, flow configuration, SDC and floorplan hook |
 | views/ | committed CDL, LEF, Liberty and Verilog |
 | signoff/ | the configuration, the locked limits and the pending list |
