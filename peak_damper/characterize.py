@@ -303,17 +303,22 @@ def measures(arc, vdd, stop):
     ]
 
 
-def deck(entry, netlist, corner, models, arc, points):
-    vdd = corner.vdd
-    lines = [
-        f"* {entry.name} {arc.name} at {corner.name}",
+def deck_head(entry, netlist, corner, models, title):
+    """Title, models, netlist and supplies of a deck."""
+    return [
+        f"* {entry.name} {title} at {corner.name}",
         models.header,
         f".temp {corner.temp:g}",
         f".option {OPTIONS}",
         f'.include "{Path(netlist).resolve()}"',
-        f"v_supply {node(entry.power)} 0 {vdd:.9g}",
+        f"v_supply {node(entry.power)} 0 {corner.vdd:.9g}",
         f"v_ground {node(entry.ground)} 0 0",
     ]
+
+
+def deck(entry, netlist, corner, models, arc, points):
+    vdd = corner.vdd
+    lines = deck_head(entry, netlist, corner, models, arc.name)
     stop = window_ns(entry, *points[0]) * 1e-9
     for pin in entry.inputs:
         lines.append(f"v_{node(pin)} {node(pin)} 0 pwl({source_points(vdd, points[0][0], arc.edge, stop)})")
@@ -338,15 +343,7 @@ def toggle_deck(entry, netlist, corner, models, toggle, slew):
     vdd, pin = corner.vdd, toggle.input
     stop = window_ns(entry, slew, 0.0) * 1e-9
     end = stop * (1 - 1e-6)
-    lines = [
-        f"* {entry.name} {toggle.name} at {corner.name}",
-        models.header,
-        f".temp {corner.temp:g}",
-        f".option {OPTIONS}",
-        f'.include "{Path(netlist).resolve()}"',
-        f"v_supply {node(entry.power)} 0 {vdd:.9g}",
-        f"v_ground {node(entry.ground)} 0 0",
-    ]
+    lines = deck_head(entry, netlist, corner, models, toggle.name)
     for other in entry.inputs + entry.sides:
         if other != pin:
             lines.append(f"v_{node(other)} {node(other)} 0 0")
