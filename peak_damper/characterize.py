@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from peak_damper import cells
+from peak_damper.liberty import states, when_of
 
 ROOT = cells.ROOT
 KIT = "ihp-sg13g2"
@@ -263,11 +264,11 @@ def check_arc(entry, arc):
 
 def states_of(entry):
     """Every setting of the side inputs, by code, the first side input being the low bit."""
-    return [tuple((pin, code >> bit & 1) for bit, pin in enumerate(entry.sides)) for code in range(2 ** len(entry.sides))]
+    return [tuple(state.items()) for state in states(entry.sides)]
 
 
 def state_when(state):
-    return " & ".join(pin if level else f"!{pin}" for pin, level in state)
+    return when_of(dict(state))
 
 
 def arcs_of(entry):
@@ -557,17 +558,17 @@ def cell_group(tables):
     first = {arc: grid[0][0] for arc, grid in tables.arcs.items()}
 
     # Leakage of every state measured before an edge, arcs first
-    states = {}
+    leakages = {}
     for arc, point in first.items():
         held = ((arc.input, 0 if arc.edge == "rise" else 1),) + arc.state
-        states.setdefault(state_when(held), point.leakage)
+        leakages.setdefault(state_when(held), point.leakage)
     for pin, edges in tables.toggles.items():
         for edge, switching in edges.items():
             held = [(other, 0) for other in entry.inputs] + [(side, int(side == pin and edge == "fall")) for side in entry.sides]
-            states.setdefault(state_when(held), switching.leakage)
+            leakages.setdefault(state_when(held), switching.leakage)
     lines = [f"cell ({entry.name}) {{", f"  area : {number(tables.area)};",
-             f"  cell_leakage_power : {number(sum(states.values()) / len(states))};"]
-    for text, watts in states.items():
+             f"  cell_leakage_power : {number(sum(leakages.values()) / len(leakages))};"]
+    for text, watts in leakages.items():
         lines += ["  leakage_power () {", f"    value : {number(watts)};", f'    when : "{text}";', "  }"]
 
     # Input pins in port order. A data pin takes the largest capacitance over the states.

@@ -129,14 +129,10 @@ def state_code(group, settings, where):
     """Code of the state that a timing or internal_power group holds the setting pins in, or None without settings."""
     if not settings:
         return None
-    if "when" not in group.attributes:
-        raise DatasheetError(f"{where}: no when, though {listing(settings)} select the timing")
     try:
-        state = liberty.levels(group.attributes["when"], settings, where)
+        state = liberty.state_of(group, settings, where)
     except liberty.LibertyError as error:
         raise DatasheetError(str(error)) from None
-    if set(state) != set(settings):
-        raise DatasheetError(f"{where}: when {group.attributes['when']!r} does not set every one of {listing(settings)}")
     return sum(state[name] << bit for bit, name in enumerate(settings))
 
 

@@ -253,6 +253,17 @@ def levels(when, pins, where):
     return found
 
 
+def state_of(group, pins, where):
+    """{pin: 0 or 1} of the when of a timing or internal_power group, which must set every one of pins."""
+    named = ", ".join(pins)
+    if "when" not in group.attributes:
+        raise LibertyError(f"{where}: no when, though {named} select the timing")
+    found = levels(group.attributes["when"], pins, where)
+    if set(found) != set(pins):
+        raise LibertyError(f"{where}: when {group.attributes['when']!r} does not set every one of {named}")
+    return found
+
+
 def states(pins):
     """Every product of the pins, by code, the first pin being the low bit."""
     return [{pin: code >> bit & 1 for bit, pin in enumerate(pins)} for code in range(2 ** len(pins))]

@@ -82,14 +82,10 @@ def describe(lib_path, cell_name, slew_index=SLEW_INDEX, load_index=LOAD_INDEX):
         found = {}
         for timing in arcs:
             context = f"{where}: timing from {source} at line {timing.line}"
-            if "when" not in timing.attributes:
-                raise VerilogError(f"{context}: no when, though {', '.join(settings)} select the timing")
             try:
-                state = liberty.levels(timing.attributes["when"], settings, context)
+                state = liberty.state_of(timing, settings, context)
             except liberty.LibertyError as error:
                 raise VerilogError(str(error)) from None
-            if set(state) != set(settings):
-                raise VerilogError(f"{context}: when {timing.attributes['when']!r} does not set every one of {', '.join(settings)}")
             key = tuple(state[name] for name in settings)
             if key in found:
                 raise VerilogError(f"{context}: a second arc when {timing.attributes['when']!r}")
