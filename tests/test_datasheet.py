@@ -337,6 +337,7 @@ def test_missing_state_fails(tmp_path, group, message):
 @pytest.mark.parametrize("old, new, message", [
     ('when : "S0 & S1";', 'when : "S0 & S2";', "names 'S2', which is not one of S0, S1"),
     ('when : "S0 & S1";', 'when : "S1";', "does not set every one of S0, S1"),
+    ('when : "S0 & S1";', "", "no when, though S0, S1 select the timing"),
     ('when : "S0 & S1";', 'when : "!S0 & S1";', "two timing groups from A when !S0 & S1"),
 ])
 def test_garbled_state_fails(tmp_path, old, new, message):

@@ -349,6 +349,7 @@ def test_missing_state_is_reported(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ('when : "S0 & S1";', 'when : "S0 & S2";', "names 'S2', which is not one of S0, S1"),
     ('when : "S0 & S1";', 'when : "S0";', "does not set every one of S0, S1"),
+    ('when : "S0 & S1";', "", "no when, though S0, S1 select the timing"),
     ('when : "S0 & S1";', 'when : "S0 & !S1";', "a second arc when 'S0 & !S1'"),
     ("sdf_cond : \"S0 == 1'b1 && S1 == 1'b1\";", "sdf_cond : \"S0 == 1'b1 && S1 == 1'b0\";", "is not the when of its arc"),
 ])
