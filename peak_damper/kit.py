@@ -1,4 +1,4 @@
-"""Readers for the views of the IHP SG13G2 standard cell library."""
+"""Readers for the views of the IHP SG13G2 standard cell and I/O libraries."""
 
 import importlib.util
 import math
@@ -10,7 +10,10 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
-ROW_TEMPLATE = Path(__file__).resolve().parents[1] / "layout" / "row_template.py"
+IO_LIBRARY = "sg13g2_io"
+LAYOUT = Path(__file__).resolve().parents[1] / "layout"
+ROW_TEMPLATE = LAYOUT / "row_template.py"
+PAD_TEMPLATE = LAYOUT / "pad_template.py"
 
 
 class KitError(RuntimeError):
@@ -82,8 +85,8 @@ def kit_root(root=None):
     return root
 
 
-def library_file(relative, root=None):
-    path = kit_root(root) / "libs.ref" / LIBRARY / relative
+def library_file(relative, root=None, library=LIBRARY):
+    path = kit_root(root) / "libs.ref" / library / relative
     if not path.is_file():
         raise KitError(f"{path}: no such file in the kit")
     return path
@@ -109,15 +112,31 @@ def stdcell_liberty(corner="typ_1p20V_25C", root=None):
     return library_file(f"lib/{LIBRARY}_{corner}.lib", root)
 
 
-def row_template(path=ROW_TEMPLATE):
-    """Load layout/row_template.py, which sits outside the package."""
+def io_lef(root=None):
+    return library_file(f"lef/{IO_LIBRARY}.lef", root, IO_LIBRARY)
+
+
+def io_gds(root=None):
+    return library_file(f"gds/{IO_LIBRARY}.gds", root, IO_LIBRARY)
+
+
+def load_template(path, name):
+    """Load a template module from layout/, which sits outside the package."""
     path = Path(path)
     if not path.is_file():
-        raise KitError(f"{path}: no row template")
-    spec = importlib.util.spec_from_file_location("row_template", path)
+        raise KitError(f"{path}: no {name.replace('_', ' ')}")
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def row_template(path=ROW_TEMPLATE):
+    return load_template(path, "row_template")
+
+
+def pad_template(path=PAD_TEMPLATE):
+    return load_template(path, "pad_template")
 
 
 # LEF tokens
@@ -415,6 +434,34 @@ def read_rails(lef_path):
         if not power or not ground:
             raise KitError(f"{lef_path}: MACRO {name} has no Metal1 power or ground pin")
         rails[name] = Rails(macro.size[0], macro.size[1], sorted(power), sorted(ground))
+    return rails
+
+
+def read_pad_rails(lef_path, macro="sg13g2_IOPadOut16mA"):
+    """Supply pins of a pad as (y1, y2) bands per layer, each across the whole width."""
+    macros = read_macros(lef_path)
+    if macro not in macros:
+        raise KitError(f"{lef_path}: no MACRO {macro}")
+    found = macros[macro]
+    width = found.size[0]
+
+    rails = {}
+    for name, pin in found.pins.items():
+        if pin.use not in ("POWER", "GROUND"):
+            continue
+        context = f"{lef_path}: MACRO {macro} PIN {name}"
+        if pin.polygons:
+            raise KitError(f"{context} has a POLYGON, which is no rail")
+        bands = {}
+        for layer, left, bottom, right, top in pin.rects:
+            if abs(left) > 1e-6 or abs(right - width) > 1e-6:
+                raise KitError(f"{context} has a {layer} shape from x = {left} to {right}, "
+                               f"not across the {width} um width")
+            bands.setdefault(layer, []).append((bottom, top))
+        rails[name] = {layer: sorted(values) for layer, values in bands.items()}
+
+    if not rails:
+        raise KitError(f"{lef_path}: MACRO {macro} has no power or ground pin")
     return rails
 
 
