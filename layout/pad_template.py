@@ -51,6 +51,15 @@ PAD_PIN = (5.0, 0.0, 75.0, 3.0)
 INPUT_LAYER = "Metal2"
 INPUT_PIN = (38.145, 167.0, 41.855, 180.0)
 
+# Bias lines of the slice. VBN and VBP cross every pad on Metal3 in the gap
+# between the upper IOVDD rail and the middle VSS rail, so that pe_vbgen
+# reaches each pad of the slice by abutment.
+BIAS_LAYER = "Metal3"
+BIAS = {
+    "VBN": (120.0, 122.0),
+    "VBP": (123.0, 125.0),
+}
+
 # GDS layers of the kit (layer, datatype)
 LAYERS = {
     "Activ": (1, 0),

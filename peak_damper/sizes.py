@@ -72,6 +72,46 @@ DEVICES = {
     "pe_psf_4.mpa2": {"model": "sg13_lv_pmos", "w": 0.30, "l": 0.13, "ng": 1},
     "pe_psf_4.mny": {"model": "sg13_lv_nmos", "w": 0.50, "l": 0.13, "ng": 1},
     "pe_psf_4.mpy": {"model": "sg13_lv_pmos", "w": 1.12, "l": 0.13, "ng": 1},
+    # pe_iopad_ws: an sg13_lv input buffer in the VDD domain, a level shifter
+    # to IOVDD, a pull-up chain and a pull-down chain, a transmission gate on
+    # each final gate, the final driver and the two clamps, all sg13_hv past
+    # the buffer. The last stage of each chain is skewed: the pull-up chain
+    # raises the PMOS gate fast and lowers it slowly, and the pull-down chain
+    # does the opposite, so that a final device turns off before the other
+    # turns on. Each transmission gate is skewed the same way. Its device that
+    # turns the final device on is narrow, which slews that edge, and the one
+    # that turns it off is wide.
+    "pe_iopad_ws.mn0": {"model": "sg13_lv_nmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_iopad_ws.mp0": {"model": "sg13_lv_pmos", "w": 2.00, "l": 0.13, "ng": 1},
+    "pe_iopad_ws.mn1": {"model": "sg13_lv_nmos", "w": 1.00, "l": 0.13, "ng": 1},
+    "pe_iopad_ws.mp1": {"model": "sg13_lv_pmos", "w": 2.00, "l": 0.13, "ng": 1},
+    "pe_iopad_ws.mnl1": {"model": "sg13_hv_nmos", "w": 2.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mnl2": {"model": "sg13_hv_nmos", "w": 2.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mpl1": {"model": "sg13_hv_pmos", "w": 0.30, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mpl2": {"model": "sg13_hv_pmos", "w": 0.30, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mnu1": {"model": "sg13_hv_nmos", "w": 1.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mpu1": {"model": "sg13_hv_pmos", "w": 2.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mnu2": {"model": "sg13_hv_nmos", "w": 3.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mpu2": {"model": "sg13_hv_pmos", "w": 6.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mnu3": {"model": "sg13_hv_nmos", "w": 1.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mpu3": {"model": "sg13_hv_pmos", "w": 24.00, "l": 0.45, "ng": 4},
+    "pe_iopad_ws.mnd1": {"model": "sg13_hv_nmos", "w": 1.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mpd1": {"model": "sg13_hv_pmos", "w": 2.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mnd2": {"model": "sg13_hv_nmos", "w": 3.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mpd2": {"model": "sg13_hv_pmos", "w": 6.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mnd3": {"model": "sg13_hv_nmos", "w": 12.00, "l": 0.45, "ng": 2},
+    "pe_iopad_ws.mpd3": {"model": "sg13_hv_pmos", "w": 1.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mtnu": {"model": "sg13_hv_nmos", "w": 1.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mtpu": {"model": "sg13_hv_pmos", "w": 10.00, "l": 0.45, "ng": 2},
+    "pe_iopad_ws.mtnd": {"model": "sg13_hv_nmos", "w": 5.00, "l": 0.45, "ng": 1},
+    "pe_iopad_ws.mtpd": {"model": "sg13_hv_pmos", "w": 1.00, "l": 0.45, "ng": 1},
+    # Final driver at the kit's 0.6 um pad length, sized for 16 mA at the
+    # typical corner with the pad held at the opposite rail, about 4% over.
+    "pe_iopad_ws.mpf": {"model": "sg13_hv_pmos", "w": 110.00, "l": 0.60, "ng": 16},
+    "pe_iopad_ws.mnf": {"model": "sg13_hv_nmos", "w": 36.00, "l": 0.60, "ng": 8},
+    # Clamps held off, equal on both sides
+    "pe_iopad_ws.mcn": {"model": "sg13_hv_nmos", "w": 20.00, "l": 0.60, "ng": 4},
+    "pe_iopad_ws.mcp": {"model": "sg13_hv_pmos", "w": 20.00, "l": 0.60, "ng": 4},
 }
 
 # Bench loads in F
@@ -80,10 +120,12 @@ LOADS = {
     "filter_spikes": 5e-15,
 }
 
-# Kit limits for sg13_lv devices, in um
+# Kit limits for sg13_lv and sg13_hv devices, in um
 LIMITS = {
     "sg13_lv_nmos": {"wmin": 0.15, "lmin": 0.13, "lmax": 10.0},
     "sg13_lv_pmos": {"wmin": 0.15, "lmin": 0.13, "lmax": 10.0},
+    "sg13_hv_nmos": {"wmin": 0.30, "lmin": 0.45, "lmax": 10.0},
+    "sg13_hv_pmos": {"wmin": 0.30, "lmin": 0.40, "lmax": 10.0},
 }
 
 GRID_UM = 0.005

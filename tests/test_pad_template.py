@@ -304,3 +304,16 @@ def test_absent_pad_is_reported(lef):
 def test_lef_without_macros_is_reported():
     with pytest.raises(kit.KitError, match="no MACRO found"):
         kit.read_pad_rails(kit.tech_lef())
+
+
+def test_bias_lines_sit_in_a_free_metal3_gap():
+    assert TEMPLATE.BIAS_LAYER == "Metal3"
+    bands = [band for net in TEMPLATE.RAILS.values() for band in net["Metal3"]]
+    lines = sorted(TEMPLATE.BIAS.values())
+    for low, high in lines:
+        assert 0 < low < high < TEMPLATE.HEIGHT
+        for rail_low, rail_high in bands:
+            # Metal3 spacing to a wide rail, with room to spare
+            assert high + 0.5 <= rail_low or rail_high + 0.5 <= low
+    for (_, first_high), (second_low, _) in zip(lines, lines[1:]):
+        assert first_high + 0.5 <= second_low
