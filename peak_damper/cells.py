@@ -25,6 +25,13 @@ class Cell:
     sides: tuple = ()
     power: str = "VDD"
     ground: str = "VSS"
+    # Further supplies as (pin, parameter of the corner), and pins held at a
+    # share of a supply through every run as (pin, supply pin, share)
+    rails: tuple = ()
+    biases: tuple = ()
+    # Supply pin of the outputs' swing, if not power
+    swing: str = ""
+    library: str = "rows"
     lef: str = ""
     netlist: str = "build/extracted/{cell}.spice"
     # Time the output is given to settle after the input edge, at no load and per pF
@@ -34,6 +41,14 @@ class Cell:
     @property
     def outputs(self):
         return tuple(self.functions)
+
+    @property
+    def supplies(self):
+        return (self.power, self.ground) + tuple(pin for pin, _ in self.rails)
+
+    @property
+    def output_supply(self):
+        return self.swing or self.power
 
     def lef_path(self):
         return Path(ROOT, os.path.expandvars(self.lef.format(cell=self.name)))
@@ -62,6 +77,24 @@ ROWS = {
     ),
 }
 
+# Pad-ring cells. The Liberty holds the pads at bias code 0, VBN at IOVDD and
+# VBP at VSS, where the transmission gates are fully on.
+RING = {
+    "pe_iopad_ws": Cell(
+        name="pe_iopad_ws",
+        ports=("A", "VBN", "VBP", "PAD", "VDD", "IOVDD", "VSS"),
+        inputs=("A",),
+        functions={"PAD": "A"},
+        rails=(("IOVDD", "vddio"),),
+        biases=(("VBN", "IOVDD", 1.0), ("VBP", "IOVDD", 0.0)),
+        swing="IOVDD",
+        library="ring",
+        lef="build/lef/{cell}.lef",
+        settle_ns=8.0,
+        settle_ns_per_pf=1.5,
+    ),
+}
+
 # Kit cells, used as references for the characteriser
 KIT_CELLS = {
     "sg13g2_dlygate4sd3_1": Cell(
@@ -84,9 +117,9 @@ KIT_CELLS = {
 
 
 def cell(name):
-    found = ROWS.get(name) or KIT_CELLS.get(name)
+    found = ROWS.get(name) or RING.get(name) or KIT_CELLS.get(name)
     if found is None:
-        known = ", ".join(sorted(ROWS) + sorted(KIT_CELLS))
+        known = ", ".join(sorted(ROWS) + sorted(RING) + sorted(KIT_CELLS))
         raise CellError(f"{name} is not in the cell table (known: {known})")
     return found
 

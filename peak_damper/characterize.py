@@ -1,4 +1,4 @@
-"""Liberty characteriser of the peak-damper rows, with ngspice and the kit's models."""
+"""Liberty characteriser of the peak-damper cells, with ngspice and the kit's models."""
 
 import argparse
 import math
@@ -24,6 +24,15 @@ WORK = ROOT / "build" / "characterize"
 # Kit template TIMING_DELAY_7x7ds1 and POWER_7x7ds1
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# Pads drive a board, so their loads reach 10 pF, past the kit pads' 5 pF bench
+RING_LOADS_PF = (0.5, 1.0, 2.0, 3.5, 5.0, 7.5, 10.0)
+
+# Index ranges and table templates of each library
+GRIDS = {
+    "rows": (SLEWS_NS, LOADS_PF, "TIMING_DELAY_7x7ds1", "POWER_7x7ds1"),
+    "ring": (SLEWS_NS, RING_LOADS_PF, "TIMING_PAD_7x7", "POWER_PAD_7x7"),
+}
 
 # Kit thresholds, as shares of the swing
 DELAY_SHARE = 0.5
@@ -190,10 +199,17 @@ def kit_models(corner):
 
 # Grid
 
-def check_grid(slews, loads):
+def grid_of(library):
+    if library not in GRIDS:
+        raise CharacterizeError(f"no library {library!r} (known: {', '.join(GRIDS)})")
+    return GRIDS[library]
+
+
+def check_grid(slews, loads, library="rows"):
     if not slews or not loads:
         raise CharacterizeError("the grid needs at least one slew and one load")
-    for kind, values, index, unit in (("slew", slews, SLEWS_NS, "ns"), ("load", loads, LOADS_PF, "pF")):
+    slew_index, load_index = grid_of(library)[:2]
+    for kind, values, index, unit in (("slew", slews, slew_index, "ns"), ("load", loads, load_index, "pF")):
         for value in values:
             if not math.isfinite(value) or not index[0] <= value <= index[-1]:
                 raise CharacterizeError(f"{kind} {value:g} {unit} is outside the table's range of {index[0]:g} to {index[-1]:g} {unit}")
@@ -208,6 +224,42 @@ def ramp_ns(slew):
 
 def window_ns(entry, slew, load):
     return LEAD_NS + ramp_ns(slew) + entry.settle_ns + entry.settle_ns_per_pf * load
+
+
+# Supplies
+
+def supply_levels(entry, corner):
+    """Volts of every supply pin of a cell at a corner."""
+    levels = {entry.power: corner.vdd, entry.ground: 0.0}
+    for pin, parameter in entry.rails:
+        value = corner.params.get(parameter)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise CharacterizeError(f"{entry.name}: corner {corner.name} gives no {parameter} for {pin} (params: {corner.params})")
+        levels[pin] = float(value)
+    return levels
+
+
+def bias_levels(entry, corner):
+    supplies = supply_levels(entry, corner)
+    found = {}
+    for pin, supply, share in entry.biases:
+        if supply not in supplies or not 0.0 <= share <= 1.0:
+            raise CharacterizeError(f"{entry.name}: bias {pin} is held at {share!r} of {supply!r}, which is no share of a supply")
+        found[pin] = share * supplies[supply]
+    return found
+
+
+def swing(entry, corner):
+    return supply_levels(entry, corner)[entry.output_supply]
+
+
+def supply_source(entry, pin):
+    return "v_supply" if pin == entry.power else f"v_{node(pin)}"
+
+
+def extra_fields(entry):
+    """Charge and standing current of each supply beside power, as sweep fields."""
+    return tuple(f"{kind}_{node(pin)}" for pin, _ in entry.rails for kind in ("supply", "leakage"))
 
 
 # Netlists
@@ -239,14 +291,23 @@ def check_cell(entry):
     for pin in entry.sides:
         if pin in entry.inputs:
             raise CharacterizeError(f"{entry.name}: {pin} is both a signal input and a side input")
-        if pin in entry.outputs or pin in (entry.power, entry.ground):
+        if pin in entry.outputs or pin in entry.supplies:
             raise CharacterizeError(f"{entry.name}: side input {pin} is an output or a supply")
         if pin not in entry.ports:
             raise CharacterizeError(f"{entry.name}: side input {pin} is not a port (ports: {' '.join(entry.ports)})")
     if len(set(entry.sides)) != len(entry.sides):
         raise CharacterizeError(f"{entry.name}: side inputs {' '.join(entry.sides)} name a pin twice")
-    named = set(entry.inputs) | set(entry.sides) | set(entry.outputs) | {entry.power, entry.ground}
-    if set(entry.ports) != named or len(entry.ports) != len(named):
+    biases = [pin for pin, _, _ in entry.biases]
+    for pin, supply, _ in entry.biases:
+        if pin in entry.inputs or pin in entry.sides or pin in entry.outputs or pin in entry.supplies:
+            raise CharacterizeError(f"{entry.name}: bias {pin} is also a signal or a supply")
+        if supply not in entry.supplies:
+            raise CharacterizeError(f"{entry.name}: bias {pin} follows {supply}, which is not a supply of the cell")
+    if entry.output_supply not in entry.supplies:
+        raise CharacterizeError(f"{entry.name}: its outputs swing to {entry.output_supply}, which is not a supply of the cell")
+    named = set(entry.inputs) | set(entry.sides) | set(entry.outputs) | set(entry.supplies) | set(biases)
+    count = len(entry.inputs) + len(entry.sides) + len(entry.outputs) + len(entry.supplies) + len(biases)
+    if set(entry.ports) != named or len(entry.ports) != len(named) or count != len(named):
         raise CharacterizeError(f"{entry.name}: ports {' '.join(entry.ports)} do not match its pins and supplies")
 
 
@@ -288,14 +349,15 @@ def source_points(vdd, slew, edge, stop):
     return " ".join(f"{at:.9g} {volts:.9g}" for at, volts in zip(times, (start, start, end, end)))
 
 
-def measures(arc, vdd, stop):
+def measures(arc, vdd, stop, output_swing=None):
     edge, out, supply = arc.edge, node(arc.output), "v_supply"
     lower, upper = (SLEW_LOWER, SLEW_UPPER) if edge == "rise" else (SLEW_UPPER, SLEW_LOWER)
+    high = vdd if output_swing is None else output_swing
     # ngspice finds no value at the very last time point, so the end is read just before it.
     end = stop * (1 - 1e-6)
     return [
-        f"meas tran delay trig v({node(arc.input)}) val={DELAY_SHARE * vdd:.9g} {edge}=1 targ v({out}) val={DELAY_SHARE * vdd:.9g} {edge}=1",
-        f"meas tran slew trig v({out}) val={lower * vdd:.9g} {edge}=1 targ v({out}) val={upper * vdd:.9g} {edge}=1",
+        f"meas tran delay trig v({node(arc.input)}) val={DELAY_SHARE * vdd:.9g} {edge}=1 targ v({out}) val={DELAY_SHARE * high:.9g} {edge}=1",
+        f"meas tran slew trig v({out}) val={lower * high:.9g} {edge}=1 targ v({out}) val={upper * high:.9g} {edge}=1",
         f"meas tran supply integ i({supply}) from=0 to={end:.9g}",
         f"meas tran input integ i(v_{node(arc.input)}) from=0 to={end:.9g}",
         f"meas tran leakage find i({supply}) at=0",
@@ -305,8 +367,8 @@ def measures(arc, vdd, stop):
 
 
 def deck_head(entry, netlist, corner, models, title):
-    """Title, models, netlist and supplies of a deck."""
-    return [
+    """Title, models, netlist, supplies and biases of a deck."""
+    lines = [
         f"* {entry.name} {title} at {corner.name}",
         models.header,
         f".temp {corner.temp:g}",
@@ -315,6 +377,10 @@ def deck_head(entry, netlist, corner, models, title):
         f"v_supply {node(entry.power)} 0 {corner.vdd:.9g}",
         f"v_ground {node(entry.ground)} 0 0",
     ]
+    levels = supply_levels(entry, corner)
+    lines += [f"{supply_source(entry, pin)} {node(pin)} 0 {levels[pin]:.9g}" for pin, _ in entry.rails]
+    lines += [f"v_{node(pin)} {node(pin)} 0 {volts:.9g}" for pin, volts in bias_levels(entry, corner).items()]
+    return lines
 
 
 def deck(entry, netlist, corner, models, arc, points):
@@ -334,8 +400,12 @@ def deck(entry, netlist, corner, models, arc, points):
         lines += [f"alter @v_{node(arc.input)}[pwl] = [ {source_points(vdd, slew, arc.edge, stop)} ]"]
         lines += [f"alter c_{node(pin)} = {load * 1e-12:.9g}" for pin in entry.outputs]
         lines += [f"tran {stop / STEPS:.6g} {stop:.9g}"]
-        lines += measures(arc, vdd, stop)
-        lines += [f'echo "point {at} ' + " ".join(f"$&{name}" for name in FIELDS) + '"', "destroy all"]
+        lines += measures(arc, vdd, stop, swing(entry, corner))
+        lines += [f"meas tran {field} {'integ' if field.startswith('supply') else 'find'} i({supply_source(entry, pin)}) "
+                  + (f"from=0 to={stop * (1 - 1e-6):.9g}" if field.startswith("supply") else "at=0")
+                  for pin, _ in entry.rails for field in (f"supply_{node(pin)}", f"leakage_{node(pin)}")]
+        fields = FIELDS + extra_fields(entry)
+        lines += [f'echo "point {at} ' + " ".join(f"$&{name}" for name in fields) + '"', "destroy all"]
     lines += ['echo "sweep done"', "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -423,23 +493,28 @@ def sweep(entry, netlist, corner, arc, points, folder, models=None, timeout=None
     check_cell(entry)
     check_arc(entry, arc)
     check_netlist(entry, netlist)
-    check_grid(sorted({slew for slew, _ in points}), sorted({load for _, load in points}))
+    check_grid(sorted({slew for slew, _ in points}), sorted({load for _, load in points}), entry.library)
     models = models or kit_models(corner)
     timeout = timeout or 60 + 10 * len(points)
     text, log = run_ngspice(folder, deck(entry, netlist, corner, models, arc, points), models.spiceinit, timeout)
-    vdd, results = corner.vdd, []
-    for (slew, load), found in zip(points, parse_points(text, points, log)):
-        target = vdd if arc.edge == "rise" else 0.0
-        if abs(found["final"] - target) > SETTLED_SHARE * vdd:
+    vdd, high, results = corner.vdd, swing(entry, corner), []
+    levels = supply_levels(entry, corner)
+    for (slew, load), found in zip(points, parse_points(text, points, log, FIELDS + extra_fields(entry))):
+        target = high if arc.edge == "rise" else 0.0
+        if abs(found["final"] - target) > SETTLED_SHARE * high:
             raise CharacterizeError(f"{arc.output} ends at {found['final']:.4g} V, not settled to {target:g} V, at slew {slew:g} ns, "
                                     f"load {load:g} pF; give {entry.name} a longer settle time in the cell table; see {log}")
-        # Leakage is the standing current of the state before the edge. The load takes C*V*final from the supply on a rise.
+        # Leakage is the standing current of the state before the edge. The load takes C*V*final from its supply on a rise.
         end = window_ns(entry, slew, load) * 1e-9 * (1 - 1e-6)
         drawn = -vdd * (found["supply"] - found["leakage"] * end)
+        standing = -vdd * found["leakage"]
+        for pin, _ in entry.rails:
+            drawn -= levels[pin] * (found[f"supply_{node(pin)}"] - found[f"leakage_{node(pin)}"] * end)
+            standing -= levels[pin] * found[f"leakage_{node(pin)}"]
         charged = abs(found["input"] - found["input_leakage"] * end)
-        loaded = load * 1e-12 * vdd * found["final"] if arc.edge == "rise" else 0.0
+        loaded = load * 1e-12 * high * found["final"] if arc.edge == "rise" else 0.0
         results.append(Point(slew, load, found["delay"] * 1e9, found["slew"] / SLEW_DERATE * 1e9,
-                             (drawn - loaded) * 1e12, charged / vdd * 1e12, -vdd * found["leakage"] * 1e12))
+                             (drawn - loaded) * 1e12, charged / vdd * 1e12, standing * 1e12))
     return results
 
 
@@ -448,6 +523,8 @@ def toggle(entry, netlist, corner, side, slew, folder, models=None, timeout=None
     check_cell(entry)
     if side.input not in entry.sides:
         raise CharacterizeError(f"{entry.name}: {side.input} is not a side input (side inputs: {' '.join(entry.sides) or 'none'})")
+    if entry.rails:
+        raise CharacterizeError(f"{entry.name}: side inputs of a cell with more than one supply are not characterised so far")
     check_netlist(entry, netlist)
     check_grid([slew], [LOADS_PF[0]])
     models = models or kit_models(corner)
@@ -566,10 +643,20 @@ def cell_group(tables):
         for edge, switching in edges.items():
             held = [(other, 0) for other in entry.inputs] + [(side, int(side == pin and edge == "fall")) for side in entry.sides]
             leakages.setdefault(state_when(held), switching.leakage)
-    lines = [f"cell ({entry.name}) {{", f"  area : {number(tables.area)};",
-             f"  cell_leakage_power : {number(sum(leakages.values()) / len(leakages))};"]
+    lines = [f"cell ({entry.name}) {{", f"  area : {number(tables.area)};"]
+    if entry.library == "ring":
+        lines += ["  pad_cell : true;", "  dont_touch : true;", "  dont_use : true;"]
+        for pin in entry.supplies:
+            kind = "primary_ground" if pin == entry.ground else "primary_power"
+            lines += [f"  pg_pin ({pin}) {{", f"    pg_type : {kind};", f"    voltage_name : {pin};", "  }"]
+    lines.append(f"  cell_leakage_power : {number(sum(leakages.values()) / len(leakages))};")
     for text, watts in leakages.items():
         lines += ["  leakage_power () {", f"    value : {number(watts)};", f'    when : "{text}";', "  }"]
+    delay_template, power_template = grid_of(entry.library)[2:]
+    related = {}
+    if entry.library == "ring":
+        related = {pin: [f"related_power_pin : {entry.output_supply if pin in entry.outputs else entry.power};",
+                         f"related_ground_pin : {entry.ground};"] for pin in entry.ports}
 
     # Input pins in port order. A data pin takes the largest capacitance over the states.
     for pin in [port for port in entry.ports if port in entry.inputs or port in entry.sides]:
@@ -578,7 +665,8 @@ def cell_group(tables):
         else:
             rise = max(point.capacitance for arc, point in first.items() if arc.input == pin and arc.edge == "rise")
             fall = max(point.capacitance for arc, point in first.items() if arc.input == pin and arc.edge == "fall")
-        lines += [f"  pin ({pin}) {{", "    direction : input;", f"    max_transition : {number(slews[-1])};",
+        lines += [f"  pin ({pin}) {{", "    direction : input;", *indent(related.get(pin, []), 2),
+                  f"    max_transition : {number(slews[-1])};",
                   f"    capacitance : {number((rise + fall) / 2)};", f"    rise_capacitance : {number(rise)};",
                   f"    fall_capacitance : {number(fall)};"]
         if pin in entry.sides:
@@ -588,9 +676,16 @@ def cell_group(tables):
             lines += ["    internal_power () {", *indent(power, 3), "    }"]
         lines.append("  }")
 
+    # Bias pins carry no logic, so they have a direction and no timing.
+    for pin, _, _ in entry.biases:
+        lines += [f"  pin ({pin}) {{", "    direction : input;", *indent(related.get(pin, []), 2), "  }"]
+
     for pin in entry.outputs:
         lines += [f"  pin ({pin}) {{", "    direction : output;", f'    function : "{entry.functions[pin]}";',
-                  f"    min_capacitance : {number(loads[0])};", f"    max_capacitance : {number(loads[-1])};"]
+                  *indent(related.get(pin, []), 2)]
+        if entry.library == "ring":
+            lines.append("    is_pad : true;")
+        lines += [f"    min_capacitance : {number(loads[0])};", f"    max_capacitance : {number(loads[-1])};"]
         related = entry.functions[pin].strip()
         for state in states_of(entry):
             grids = {edge: tables.arcs[Arc(related, pin, edge, state)] for edge in EDGES}
@@ -603,25 +698,31 @@ def cell_group(tables):
                 timing.append(f'when : "{condition.when}";')
             for edge in EDGES:
                 grid = grids[edge]
-                timing += table(f"cell_{edge}", "TIMING_DELAY_7x7ds1", slews, loads, [[point.delay for point in row] for row in grid])
-                timing += table(f"{edge}_transition", "TIMING_DELAY_7x7ds1", slews, loads, [[point.transition for point in row] for row in grid])
+                timing += table(f"cell_{edge}", delay_template, slews, loads, [[point.delay for point in row] for row in grid])
+                timing += table(f"{edge}_transition", delay_template, slews, loads, [[point.transition for point in row] for row in grid])
             power = [f'related_pin : "{related}";']
             if state:
                 power.append(f'when : "{condition.when}";')
             for edge in EDGES:
-                power += table(f"{edge}_power", "POWER_7x7ds1", slews, loads, [[point.energy for point in row] for row in grids[edge]])
+                power += table(f"{edge}_power", power_template, slews, loads, [[point.energy for point in row] for row in grids[edge]])
             lines += ["    timing () {", *indent(timing, 3), "    }", "    internal_power () {", *indent(power, 3), "    }"]
         lines.append("  }")
     return lines + ["}"]
 
 
-def liberty(corner, tables_list):
-    name = library_name(corner)
+LIBRARY_TITLES = {"rows": "peak-damper rows", "ring": "peak-damper pad ring"}
+
+
+def liberty(corner, tables_list, library="rows"):
+    name = library_name(corner, library)
+    slews, loads, delay_template, power_template = grid_of(library)
     cells_named = ", ".join(tables.cell.name for tables in tables_list)
+    if any(tables.cell.library != library for tables in tables_list):
+        raise CharacterizeError(f"a cell of another library is given for {name}")
     lines = [
         f"/* generated by peak_damper.characterize from the extracted netlists of {cells_named}; do not edit */",
         f"library ({name}) {{",
-        '  comment : "peak-damper rows, characterised with ngspice";',
+        f'  comment : "{LIBRARY_TITLES[library]}, characterised with ngspice";',
         "  delay_model : table_lookup;",
         "  capacitive_load_unit (1,pf);",
         '  current_unit : "1uA";',
@@ -634,8 +735,8 @@ def liberty(corner, tables_list):
         "  default_inout_pin_cap : 0.006;",
         "  default_input_pin_cap : 0.006;",
         "  default_leakage_power_density : 0;",
-        f"  default_max_capacitance : {number(LOADS_PF[-1])};",
-        f"  default_max_transition : {number(SLEWS_NS[-1])};",
+        f"  default_max_capacitance : {number(loads[-1])};",
+        f"  default_max_transition : {number(slews[-1])};",
         "  default_output_pin_cap : 0;",
         f"  input_threshold_pct_fall : {DELAY_SHARE * 100:g};",
         f"  input_threshold_pct_rise : {DELAY_SHARE * 100:g};",
@@ -655,17 +756,24 @@ def liberty(corner, tables_list):
         f"    voltage : {corner.vdd:g};",
         "  }",
         f"  default_operating_conditions : {corner.name};",
-        "  lu_table_template (TIMING_DELAY_7x7ds1) {",
+    ]
+    if library == "ring":
+        levels = {}
+        for tables in tables_list:
+            levels |= supply_levels(tables.cell, corner)
+        lines += [f"  voltage_map ({pin}, {volts:g});" for pin, volts in levels.items()]
+    lines += [
+        f"  lu_table_template ({delay_template}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
-        "    " + index_line("index_1", SLEWS_NS),
-        "    " + index_line("index_2", LOADS_PF),
+        "    " + index_line("index_1", slews),
+        "    " + index_line("index_2", loads),
         "  }",
-        "  power_lut_template (POWER_7x7ds1) {",
+        f"  power_lut_template ({power_template}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
-        "    " + index_line("index_1", SLEWS_NS),
-        "    " + index_line("index_2", LOADS_PF),
+        "    " + index_line("index_1", slews),
+        "    " + index_line("index_2", loads),
         "  }",
     ]
     for tables in tables_list:
@@ -673,20 +781,22 @@ def liberty(corner, tables_list):
     return "\n".join(lines + ["}"]) + "\n"
 
 
-def library_name(corner):
-    return f"peak_damper_rows_{corner.name}"
+def library_name(corner, library="rows"):
+    grid_of(library)
+    return f"peak_damper_{library}_{corner.name}"
 
 
 # Whole libraries
 
-def characterize(cell_netlists, out, corners=None, jobs=None, work=WORK, limits=LIMITS, slews=SLEWS_NS, loads=LOADS_PF,
+def characterize(cell_netlists, out, corners=None, jobs=None, work=WORK, limits=LIMITS, slews=None, loads=None,
                  models=None, areas=None, timeout=None, log=None):
-    """Write one Liberty per corner for the cells given as (name or Cell, netlist) pairs; {corner name: path}.
+    """Write one Liberty per library and corner for the cells given as (name or Cell, netlist) pairs.
 
-    corners holds Corner objects or names of the limits file (default: all of them). models maps a Corner to its
-    Models (default: the kit's). areas maps a cell name to its area in um2, in place of its LEF.
+    Returns {corner name: path} for one library, else {(library, corner name): path}. corners holds Corner
+    objects or names of the limits file (default: all of them). slews and loads replace each library's grid.
+    models maps a Corner to its Models (default: the kit's). areas maps a cell name to its area in um2, in
+    place of its LEF.
     """
-    check_grid(slews, loads)
     if corners and all(isinstance(corner, Corner) for corner in corners):
         corners = list(corners)
     else:
@@ -707,43 +817,56 @@ def characterize(cell_netlists, out, corners=None, jobs=None, work=WORK, limits=
         raise CharacterizeError("no cell to characterise")
     if len({entry.name for entry, _, _ in entries}) != len(entries):
         raise CharacterizeError("a cell is given twice")
+    libraries = list(dict.fromkeys(entry.library for entry, _, _ in entries))
+    grids = {}
+    for library in libraries:
+        grids[library] = (tuple(slews or grid_of(library)[0]), tuple(loads or grid_of(library)[1]))
+        check_grid(*grids[library], library)
 
-    points = [(slew, load) for slew in slews for load in loads]
     tasks = []
     for corner in corners:
         corner_models = models(corner) if models else kit_models(corner)
         for entry, netlist, _ in entries:
+            slew_index, load_index = grids[entry.library]
+            points = [(slew, load) for slew in slew_index for load in load_index]
             for arc in arcs_of(entry):
                 folder = Path(work) / corner.name / entry.name / arc.name
                 tasks.append(Task(entry, netlist, corner, arc, points, folder, corner_models, timeout))
             for pin in entry.sides:
                 side = Toggle(pin)
                 folder = Path(work) / corner.name / entry.name / side.name
-                tasks.append(Task(entry, netlist, corner, side, [(slews[0], loads[0])], folder, corner_models, timeout))
+                tasks.append(Task(entry, netlist, corner, side, [(slew_index[0], load_index[0])], folder, corner_models, timeout))
     results = run_tasks(tasks, jobs or os.cpu_count() or 1)
 
     out, written = Path(out), {}
     out.mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        tables_list = []
-        for entry, _, area in entries:
-            arcs, toggles = {}, {}
-            for task in tasks:
-                if task.corner == corner and task.entry == entry:
-                    found = results[task]
-                    if isinstance(task.arc, Toggle):
-                        toggles[task.arc.input] = found
-                    else:
-                        arcs[task.arc] = [found[row * len(loads):(row + 1) * len(loads)] for row in range(len(slews))]
-            tables_list.append(CellTables(entry, area, tuple(slews), tuple(loads), arcs, toggles))
-        path = out / f"{library_name(corner)}.lib"
-        partial = path.with_suffix(".lib.part")
-        partial.write_text(liberty(corner, tables_list))
-        partial.replace(path)
-        written[corner.name] = path
-        if log:
-            runs = [task for task in tasks if task.corner == corner]
-            log(f"{corner.name}: {len(runs)} ngspice runs, {sum(task.seconds for task in runs):.1f} s of ngspice, wrote {path}")
+        for library in libraries:
+            slew_index, load_index = grids[library]
+            tables_list = []
+            for entry, _, area in entries:
+                if entry.library != library:
+                    continue
+                arcs, toggles = {}, {}
+                for task in tasks:
+                    if task.corner == corner and task.entry == entry:
+                        found = results[task]
+                        if isinstance(task.arc, Toggle):
+                            toggles[task.arc.input] = found
+                        else:
+                            arcs[task.arc] = [found[row * len(load_index):(row + 1) * len(load_index)]
+                                              for row in range(len(slew_index))]
+                tables_list.append(CellTables(entry, area, slew_index, load_index, arcs, toggles))
+            path = out / f"{library_name(corner, library)}.lib"
+            partial = path.with_suffix(".lib.part")
+            partial.write_text(liberty(corner, tables_list, library))
+            partial.replace(path)
+            written[(library, corner.name)] = path
+            if log:
+                runs = [task for task in tasks if task.corner == corner and task.entry.library == library]
+                log(f"{corner.name}: {len(runs)} ngspice runs, {sum(task.seconds for task in runs):.1f} s of ngspice, wrote {path}")
+    if len(libraries) == 1:
+        return {corner: path for (_, corner), path in written.items()}
     return written
 
 
@@ -757,7 +880,8 @@ def lookup(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m peak_damper.characterize",
-        description="Characterise row cells with ngspice and write build/lib/peak_damper_rows_<corner>.lib, one library per corner.",
+        description="Characterise cells with ngspice and write build/lib/peak_damper_<library>_<corner>.lib, "
+                    "one file per library (rows or ring) and corner.",
         epilog="Give --cell once for each cell. Give --netlist as often as --cell, in the same order, or not at all, "
                "in which case each cell's extracted netlist build/extracted/<cell>.spice is used.")
     parser.add_argument("--cell", action="append", required=True, help="cell of the cell table, repeatable")

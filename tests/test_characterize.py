@@ -387,3 +387,93 @@ def test_select_liberty_reads_in_yosys(select_library):
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert not re.search(r"warning|error", output, re.I), output
+
+
+# Pads: a second supply, a bias pin and an output that swings to IOVDD
+
+PAD_UP_OHM = 1e3
+PAD_DOWN_OHM = 400.0
+PAD_CORNER = char.Corner("plain_1p20V_3p30V_25C", "tt", 1.2, 25, params={"vddio": 3.3})
+
+
+def pad(biases=(("VB", "IOVDD", 1.0),), rails=(("IOVDD", "vddio"),), swing="IOVDD"):
+    return cells.Cell("ideal_pad", ("A", "VB", "PAD", "VDD", "IOVDD", "VSS"), ("A",), {"PAD": "A"}, rails=rails,
+                      biases=biases, swing=swing, library="ring", settle_ns=1.0, settle_ns_per_pf=20)
+
+
+@pytest.mark.parametrize("edge, ohms", [("rise", PAD_UP_OHM), ("fall", PAD_DOWN_OHM)])
+def test_ideal_pad_against_rc(tmp_path, edge, ohms):
+    slew, load = 0.0966, 1.0
+    point, = char.sweep(pad(), CASES / "ideal_pad.spice", PAD_CORNER, char.Arc("A", "PAD", edge), [(slew, load)],
+                        tmp_path / edge, PLAIN)
+    tau = ohms * load * 1e-12 * 1e9
+    # The output's thresholds are shares of IOVDD. At half of VDD instead, the delay would be a fifth of this.
+    assert point.delay == pytest.approx(math.log(2) * tau, rel=0.02)
+    assert point.transition == pytest.approx(math.log(4) * tau, rel=0.02)
+    assert point.capacitance == pytest.approx(INPUT_PF, rel=0.02)
+    # Both supplies leak, the bias source is no supply
+    assert point.leakage == pytest.approx((3.3**2 / 10e6 + 1.2**2 / 40e6) * 1e12, rel=0.01)
+    assert abs(point.energy) < 0.01 * load * 3.3**2
+
+
+@pytest.mark.parametrize("entry, corner, message", [
+    (pad(), char.Corner("plain_1p20V_25C", "tt", 1.2, 25), "gives no vddio"),
+    (pad(), char.Corner("plain_1p20V_25C", "tt", 1.2, 25, params={"vddio": "3.3"}), "gives no vddio"),
+    (pad(biases=(("VB", "IOVDD", 1.01),)), PAD_CORNER, "no share of a supply"),
+    (pad(biases=(("VB", "IOVDD", -0.01),)), PAD_CORNER, "no share of a supply"),
+    (pad(biases=(("VB", "VCC", 1.0),)), PAD_CORNER, "not a supply of the cell"),
+    (pad(biases=(("VDD", "IOVDD", 1.0),)), PAD_CORNER, "also a signal or a supply"),
+    (pad(biases=()), PAD_CORNER, "do not match its pins and supplies"),
+    (pad(rails=()), PAD_CORNER, "not a supply of the cell"),
+    (pad(swing="VCC"), PAD_CORNER, "not a supply of the cell"),
+])
+def test_garbled_pad_fails(tmp_path, entry, corner, message):
+    with pytest.raises(char.CharacterizeError, match=message):
+        char.sweep(entry, CASES / "ideal_pad.spice", corner, char.Arc("A", "PAD", "rise"), [(0.0966, 1.0)], tmp_path, PLAIN)
+
+
+def test_pad_load_past_the_ring_range_fails(tmp_path):
+    with pytest.raises(char.CharacterizeError, match="outside the table's range"):
+        char.sweep(pad(), CASES / "ideal_pad.spice", PAD_CORNER, char.Arc("A", "PAD", "rise"), [(0.0966, 10.01)], tmp_path, PLAIN)
+    with pytest.raises(char.CharacterizeError, match="outside the table's range"):
+        char.sweep(pad(), CASES / "ideal_pad.spice", PAD_CORNER, char.Arc("A", "PAD", "rise"), [(0.0966, 0.499)], tmp_path, PLAIN)
+
+
+@pytest.fixture(scope="module")
+def pad_library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pad")
+    return char.characterize([(pad(), CASES / "ideal_pad.spice")], folder / "lib", [PAD_CORNER], jobs=2, work=folder / "work",
+                             slews=(0.0186, 0.3294), loads=(0.5, 10.0), models=lambda corner: PLAIN,
+                             areas={"ideal_pad": 14400.0})[PAD_CORNER.name]
+
+
+def test_pad_liberty_names_and_contents(pad_library):
+    text = pad_library.read_text()
+    assert pad_library.name == f"peak_damper_ring_{PAD_CORNER.name}.lib"
+    assert f"library (peak_damper_ring_{PAD_CORNER.name}) {{" in text
+    assert "voltage_map (IOVDD, 3.3);" in text and "voltage_map (VDD, 1.2);" in text
+    assert "pad_cell : true;" in text and "is_pad : true;" in text
+    for pin, kind in (("VDD", "primary_power"), ("IOVDD", "primary_power"), ("VSS", "primary_ground")):
+        assert re.search(rf"pg_pin \({pin}\) \{{\s*pg_type : {kind};", text)
+    assert re.search(r"pin \(PAD\) \{[^}]*related_power_pin : IOVDD;", text)
+    assert re.search(r"pin \(A\) \{[^}]*related_power_pin : VDD;", text)
+    assert re.search(r"pin \(VB\) \{\s*direction : input;\s*related_power_pin : VDD;\s*related_ground_pin : VSS;\s*\}", text)
+    rise, = liberty_tables(text, "cell_rise")
+    assert rise == pytest.approx(math.log(2) * PAD_UP_OHM * np.tile([0.5, 10.0], 2) * 1e-3, rel=0.02)
+
+
+def test_pad_liberty_reads_in_opensta(pad_library, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {pad_library}\nputs [get_full_name [get_lib_cells */ideal_pad]]\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert "ideal_pad" in output
+    assert not re.search(r"warning|error", output, re.I), output
+
+
+def test_pad_liberty_reads_in_yosys(pad_library):
+    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {pad_library}"], capture_output=True, text=True, timeout=60)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
