@@ -655,8 +655,9 @@ def cell_group(tables):
     delay_template, power_template = grid_of(entry.library)[2:]
     related = {}
     if entry.library == "ring":
-        related = {pin: [f"related_power_pin : {entry.output_supply if pin in entry.outputs else entry.power};",
-                         f"related_ground_pin : {entry.ground};"] for pin in entry.ports}
+        rails = {pin: supply for pin, supply, _ in entry.biases} | {pin: entry.output_supply for pin in entry.outputs}
+        related = {pin: [f"related_power_pin : {rails.get(pin, entry.power)};", f"related_ground_pin : {entry.ground};"]
+                   for pin in entry.ports}
 
     # Input pins in port order. A data pin takes the largest capacitance over the states.
     for pin in [port for port in entry.ports if port in entry.inputs or port in entry.sides]:
@@ -676,9 +677,9 @@ def cell_group(tables):
             lines += ["    internal_power () {", *indent(power, 3), "    }"]
         lines.append("  }")
 
-    # Bias pins carry no logic, so they have a direction and no timing.
+    # Bias pins carry no logic, so they are analog inputs without timing.
     for pin, _, _ in entry.biases:
-        lines += [f"  pin ({pin}) {{", "    direction : input;", *indent(related.get(pin, []), 2), "  }"]
+        lines += [f"  pin ({pin}) {{", "    direction : input;", "    is_analog : true;", *indent(related.get(pin, []), 2), "  }"]
 
     for pin in entry.outputs:
         lines += [f"  pin ({pin}) {{", "    direction : output;", f'    function : "{entry.functions[pin]}";',

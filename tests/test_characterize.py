@@ -457,7 +457,8 @@ def test_pad_liberty_names_and_contents(pad_library):
         assert re.search(rf"pg_pin \({pin}\) \{{\s*pg_type : {kind};", text)
     assert re.search(r"pin \(PAD\) \{[^}]*related_power_pin : IOVDD;", text)
     assert re.search(r"pin \(A\) \{[^}]*related_power_pin : VDD;", text)
-    assert re.search(r"pin \(VB\) \{\s*direction : input;\s*related_power_pin : VDD;\s*related_ground_pin : VSS;\s*\}", text)
+    assert re.search(r"pin \(VB\) \{\s*direction : input;\s*is_analog : true;\s*related_power_pin : IOVDD;\s*"
+                     r"related_ground_pin : VSS;\s*\}", text)
     rise, = liberty_tables(text, "cell_rise")
     assert rise == pytest.approx(math.log(2) * PAD_UP_OHM * np.tile([0.5, 10.0], 2) * 1e-3, rel=0.02)
 

@@ -366,3 +366,35 @@ def test_committed_view_matches_the_committed_liberty(tmp_path):
     verilog.write_verilog(ROOT / "views" / "lib" / "peak_damper_rows_typ_1p20V_3p30V_25C.lib", "pe_sfdly_1", out)
     committed = (ROOT / "views" / "verilog" / "pe_sfdly_1.v").read_text()
     assert out.read_text().split("\n", 1)[1] == committed.split("\n", 1)[1]
+
+
+# Pads: bias pins and a stated load
+
+PAD = CASES / "verilog_pad.lib"
+
+
+def test_pad_bias_pins_are_ports_without_paths(tmp_path):
+    text = verilog.write_verilog(PAD, "ideal_pad", tmp_path / "ideal_pad.v", load=5.0)
+    assert "with delays at 0.3294 ns input slew and 5.0 pF load" in text.splitlines()[0]
+    assert "module ideal_pad (PAD, A, VB);" in text
+    assert "\tinput A, VB;" in text
+    (arc,) = SPECIFY.findall(text)
+    assert arc[:2] == ("A", "PAD")
+    table = liberty.table(liberty.read_liberty(PAD), liberty.cell(liberty.read_liberty(PAD), "ideal_pad")
+                          .children("pin")[-1].children("timing")[0], "cell_rise")
+    assert float(arc[2]) == pytest.approx(table.at(1, 1))
+    assert "if (" not in text
+
+
+@pytest.mark.parametrize("load", [4.999, 5.001, 0.4])
+def test_pad_load_off_the_grid_is_reported(tmp_path, load):
+    with pytest.raises(verilog.VerilogError, match=f"no column at {load!r} pF"):
+        verilog.write_verilog(PAD, "ideal_pad", tmp_path / "ideal_pad.v", load=load)
+
+
+def test_pad_bias_pin_without_is_analog_is_a_setting(tmp_path):
+    # Without the analog mark the bias pin looks like a setting whose arcs have no when
+    lib = tmp_path / "pad.lib"
+    lib.write_text(PAD.read_text().replace("is_analog : true;", ""))
+    with pytest.raises(verilog.VerilogError, match="no when, though VB select"):
+        verilog.write_verilog(lib, "ideal_pad", tmp_path / "ideal_pad.v", load=5.0)
