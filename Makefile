@@ -9,19 +9,32 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 ROW_CELLS := pe_sfdly_1 pe_psf_4
+RING_CELLS := pe_iopad_ws
+CELLS := $(ROW_CELLS) $(RING_CELLS)
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
 TYPICAL := typ_1p20V_3p30V_25C
 
 pins_pe_sfdly_1 := A:INPUT,Y:OUTPUT
 pins_pe_psf_4 := A:INPUT,S0:INPUT,S1:INPUT,Y:OUTPUT
+pins_pe_iopad_ws := A:INPUT,VBN:INPUT,VBP:INPUT,PAD:OUTPUT
+class_pe_iopad_ws := OUTPUT
 
-CDL := $(ROW_CELLS:%=build/cdl/%.cdl)
-GDS := $(ROW_CELLS:%=build/gds/%.gds)
-LEF := $(ROW_CELLS:%=build/lef/%.lef)
-EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
-LIBS := $(CORNERS:%=build/lib/peak_damper_rows_%.lib)
-VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
-DATASHEETS := $(ROW_CELLS:%=build/datasheets/%.md)
+# Pad delays in the Verilog views are taken at the pad bench's load, in pF
+PAD_VIEW_LOAD := 5
+
+CDL := $(CELLS:%=build/cdl/%.cdl)
+GDS := $(CELLS:%=build/gds/%.gds)
+ROW_LEF := $(ROW_CELLS:%=build/lef/%.lef)
+RING_LEF := $(RING_CELLS:%=build/lef/%.lef)
+LEF := $(ROW_LEF) $(RING_LEF)
+ROW_EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
+RING_EXTRACTED := $(RING_CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(ROW_EXTRACTED) $(RING_EXTRACTED)
+ROW_LIBS := $(CORNERS:%=build/lib/peak_damper_rows_%.lib)
+RING_LIBS := $(CORNERS:%=build/lib/peak_damper_ring_%.lib)
+LIBS := $(ROW_LIBS) $(RING_LIBS)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 
 BLOCK := build/pe_port4
 ROUTED := $(BLOCK)/results/ihp-sg13g2/pe_port4/base/6_final.odb
@@ -43,31 +56,44 @@ datasheets: $(DATASHEETS)
 area: build/area.md
 block: $(ROUTED)
 
-build/cdl/%.cdl: xschem/%.sch xschem/xschemrc xschem/pe_sfdly_1.sym peak_damper/sizes.py peak_damper/netlist.py
+build/cdl/%.cdl: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/pe_sfdly_1.sym peak_damper/sizes.py peak_damper/netlist.py
 	$(PYTHON) -m peak_damper.netlist $* --out build/cdl
 
-build/gds/%.gds: layout/%.py layout/cells.py layout/stage.py layout/row_template.py peak_damper/sizes.py
+$(ROW_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/cells.py layout/stage.py layout/row_template.py peak_damper/sizes.py
 	@mkdir -p build/gds
 	klayout -zz -rd out=$@ -r layout/$*.py
 
-build/lef/%.lef: build/gds/%.gds peak_damper/lef.py peak_damper/kit.py peak_damper/paths.py
+$(RING_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/pads.py layout/cells.py layout/pad_template.py peak_damper/sizes.py
+	@mkdir -p build/gds
+	klayout -zz -rd out=$@ -r layout/$*.py
+
+$(ROW_LEF): build/lef/%.lef: build/gds/%.gds peak_damper/lef.py peak_damper/kit.py peak_damper/paths.py
 	$(PYTHON) -m peak_damper.lef --gds $< --cell $* --pins $(pins_$*) --out $@
+
+$(RING_LEF): build/lef/%.lef: build/gds/%.gds peak_damper/pad_lef.py peak_damper/lef.py peak_damper/kit.py peak_damper/paths.py
+	$(PYTHON) -m peak_damper.pad_lef --gds $< --cell $* --pins $(pins_$*) --class $(class_$*) --out $@
 
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 	signoff extract $(SIGNOFF_CONFIG) $*
 
-$(LIBS) &: $(EXTRACTED) $(LEF) peak_damper/cells.py peak_damper/characterize.py
+$(ROW_LIBS) &: $(ROW_EXTRACTED) $(ROW_LEF) peak_damper/cells.py peak_damper/characterize.py
 	$(PYTHON) -m peak_damper.characterize $(foreach cell,$(ROW_CELLS),--cell $(cell) --netlist build/extracted/$(cell).spice) --out build/lib --jobs $(JOBS)
 
-build/verilog/%.v: build/lib/peak_damper_rows_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py peak_damper/paths.py
+$(RING_LIBS) &: $(RING_EXTRACTED) $(RING_LEF) peak_damper/cells.py peak_damper/characterize.py
+	$(PYTHON) -m peak_damper.characterize $(foreach cell,$(RING_CELLS),--cell $(cell) --netlist build/extracted/$(cell).spice) --out build/lib --jobs $(JOBS)
+
+$(ROW_CELLS:%=build/verilog/%.v): build/verilog/%.v: build/lib/peak_damper_rows_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py peak_damper/paths.py
 	$(PYTHON) -m peak_damper.verilog --lib $< --cell $* --out $@
+
+$(RING_CELLS:%=build/verilog/%.v): build/verilog/%.v: build/lib/peak_damper_ring_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py peak_damper/paths.py
+	$(PYTHON) -m peak_damper.verilog --lib $< --cell $* --load $(PAD_VIEW_LOAD) --out $@
 
 build/datasheets/%.md: $(LIBS) build/lef/%.lef peak_damper/datasheet.py peak_damper/liberty.py peak_damper/sizes.py \
 		peak_damper/kit.py peak_damper/verilog.py peak_damper/characterize.py peak_damper/paths.py signoff/peak_damper.limits.toml
 	$(PYTHON) -m peak_damper.datasheet --cell $* --lib-dir build/lib --lef-dir build/lef --out $@
 
 build/area.md: $(LEF) peak_damper/area.py peak_damper/kit.py signoff/peak_damper.limits.toml
-	$(PYTHON) -m peak_damper.area $(ROW_CELLS) --lef-dir build/lef --table $@
+	$(PYTHON) -m peak_damper.area $(CELLS) --lef-dir build/lef --table $@
 
 # Delay monitor of the routed port block
 monitor: build/pe_port4/monitor.txt
@@ -83,7 +109,7 @@ RING_KIT_CELLS := sg13g2_nand2_1 sg13g2_dfrbp_1
 
 ring: build/ring/report.txt
 
-build/ring/report.txt: build/extracted/pe_sfdly_1.spice $(RING_KIT_CELLS:%=build/extracted/%.spice) $(LIBS) \
+build/ring/report.txt: build/extracted/pe_sfdly_1.spice $(RING_KIT_CELLS:%=build/extracted/%.spice) $(ROW_LIBS) \
 		peak_damper/ring.py peak_damper/characterize.py peak_damper/liberty.py peak_damper/kit.py signoff/peak_damper.limits.toml
 	$(PYTHON) -m peak_damper.ring --out $@
 
@@ -106,7 +132,7 @@ build/extracted/sg13g2_%.spice:
 # The flow starts afresh whenever a cell view or the configuration changes,
 # because its own rules do not see our files. It runs without our make's
 # flags: under -j its Makefile finds no rule for 2_1_floorplan.sdc.
-$(ROUTED): $(BLOCK_SOURCES) $(LEF) $(GDS) $(LIBS)
+$(ROUTED): $(BLOCK_SOURCES) $(ROW_LEF) $(ROW_CELLS:%=build/gds/%.gds) $(ROW_LIBS)
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	MAKEFLAGS= $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/pe_port4/config.mk \

@@ -63,6 +63,7 @@ def judge(cells, lef_dir, limits=LIMITS):
 KIT_REFERENCES = {
     "pe_sfdly_1": ((("sg13g2_dlygate4sd3_1", 1),), (("sg13g2_dlygate4sd1_1", 1),)),
     "pe_psf_4": ((("sg13g2_dlygate4sd3_1", 4), ("sg13g2_mux4_1", 1), ("sg13g2_and2_1", 1)),),
+    "pe_iopad_ws": ((("sg13g2_IOPadOut16mA", 1),),),
 }
 
 
@@ -72,18 +73,19 @@ def reference_area(parts, kit_macros, kit_lef):
     for name, count in parts:
         macro = kit_macros.get(name)
         if macro is None:
-            raise AreaError(f"{kit_lef} has no MACRO {name}")
+            raise AreaError(f"{kit_lef} and the kit's I/O LEF have no MACRO {name}")
         total += count * macro.size[0] * macro.size[1]
         names.append(name if count == 1 else f"{count} {name}")
     label = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
     return f"{label} {round(total, 4):g}"
 
 
-def table(cells_built, lef_dir, limits=LIMITS, kit_lef=None):
+def table(cells_built, lef_dir, limits=LIMITS, kit_lef=None, kit_io_lef=None):
     """The area table in Markdown, one line per area row of the built cells."""
-    kit_lef = kit_lef or kit.stdcell_lef()
     try:
-        kit_macros = kit.read_macros(kit_lef)
+        kit_lef = kit_lef or kit.stdcell_lef()
+        kit_io_lef = kit_io_lef or kit.io_lef()
+        kit_macros = kit.read_macros(kit_lef) | kit.read_macros(kit_io_lef)
     except kit.KitError as error:
         raise AreaError(str(error)) from None
     lines = [

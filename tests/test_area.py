@@ -84,3 +84,21 @@ def test_table_with_missing_kit_fails(tmp_path):
     write_lef(tmp_path, "pe_sfdly_1", 3.84)
     with pytest.raises(area.AreaError):
         area.table(["pe_sfdly_1"], tmp_path, kit_lef=tmp_path / "nokit" / "sg13g2_stdcell.lef")
+
+
+def test_pad_reference_is_the_kit_output_pad(tmp_path):
+    write_lef(tmp_path, "pe_iopad_ws", 80, 180)
+    text = area.table(["pe_iopad_ws"], tmp_path)
+    assert "| pe_iopad_ws | 14400 | iopad_ws_area | 14400 | limit | met | sg13g2_IOPadOut16mA 14400 |" in text
+
+
+def test_pad_one_site_wider_misses(tmp_path):
+    write_lef(tmp_path, "pe_iopad_ws", 81, 180)
+    results = verdicts(area.judge(["pe_iopad_ws"], tmp_path))
+    assert results["iopad_ws_area"] == (14580, False)
+
+
+def test_table_with_missing_io_kit_fails(tmp_path):
+    write_lef(tmp_path, "pe_iopad_ws", 80, 180)
+    with pytest.raises(area.AreaError):
+        area.table(["pe_iopad_ws"], tmp_path, kit_io_lef=tmp_path / "nokit" / "sg13g2_io.lef")
