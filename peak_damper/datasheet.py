@@ -1,4 +1,4 @@
-"""Markdown datasheet of a row cell, from its Liberty files, LEF and the size table."""
+"""Markdown datasheet of a row or pad-ring cell, from its Liberty files, LEF and the size table."""
 
 import argparse
 import math
@@ -7,16 +7,30 @@ from dataclasses import dataclass
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
-from peak_damper import characterize, kit, liberty, sizes, verilog
+from peak_damper import cells, characterize, kit, liberty, sizes, verilog
 from peak_damper.paths import source_name
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "peak_damper.limits.toml"
-LIBRARY = "peak_damper_rows"
 
-# Grid points shown, all at the smallest input transition
-LOADS_PF = (0.001, 0.0234, 0.108)
-ENERGY_LOAD_PF = 0.0234
+
+@dataclass(frozen=True)
+class LibraryForm:
+    # Loads shown, all at the smallest input transition
+    loads_pf: tuple
+    energy_load_pf: float
+    height: str
+    # Kit LEF that defines the site when the cell's own LEF does not
+    site_lef: object
+    # pg_pin levels checked against the corner
+    supply_map: bool
+
+
+LIBRARIES = {
+    "rows": LibraryForm((0.001, 0.0234, 0.108), 0.0234, "one row high", kit.stdcell_lef, False),
+    # 5 pF is the pad bench load
+    "ring": LibraryForm((1.0, 5.0, 10.0), 5.0, "as high as the ring", kit.io_lef, True),
+}
 
 # Units the figures are scaled from
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
@@ -30,6 +44,14 @@ DESCRIPTIONS = {
     "pe_psf_4": "It is a positive spike filter. A high pulse on A reaches Y only if it lasts longer than the "
                 "filter time that the code selects, nominally 450, 900, 1350 or 1800 ps for codes 0 to 3. A rise "
                 "on A is therefore delayed by about the filter time, while a fall passes at once.",
+    "pe_iopad_ws": "It is a 3.3 V output pad. A, in the 1.2 V domain, is shifted to IOVDD and drives PAD through "
+                   "a split pre-driver and a transmission gate on each final gate, biased by VBN and VBP, so that "
+                   "the final driver's gates slew and the output rings less on the supply leads.",
+}
+
+BIAS_NOTES = {
+    "pe_iopad_ws": "This is bias code 0, where the transmission gates are fully on. The other codes are slower, and "
+                   "their figures come from the pad_ring bench, not from the Liberty files.",
 }
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -47,9 +69,25 @@ class Corner:
     vdd: float
     temp: float
     vddio: float
+    params: dict
 
 
 # Inputs
+
+def cell_entry(cell):
+    """Cell table entry of a cell given by name or as a cells.Cell."""
+    if isinstance(cell, cells.Cell):
+        entry = cell
+    else:
+        try:
+            entry = cells.cell(cell)
+        except cells.CellError:
+            raise DatasheetError(f"no cell {cell} in the cell table, so its Liberty library is unknown") from None
+    if entry.library not in LIBRARIES:
+        raise DatasheetError(f"{entry.name} is in library {entry.library!r}, which has no datasheet form "
+                             f"(known: {', '.join(LIBRARIES)})")
+    return entry
+
 
 def read_corners(limits):
     try:
@@ -60,7 +98,8 @@ def read_corners(limits):
     for corner in found.values():
         if "vddio" not in corner.params:
             raise DatasheetError(f"{limits}: corner {corner.name} has no params.vddio")
-        corners.append(Corner(corner.name, corner.process, corner.vdd, corner.temp, float(corner.params["vddio"])))
+        corners.append(Corner(corner.name, corner.process, corner.vdd, corner.temp, float(corner.params["vddio"]),
+                              corner.params))
     return corners
 
 
@@ -140,14 +179,66 @@ def state_label(code, settings):
     return "" if code is None else liberty.when_of(liberty.states(settings)[code])
 
 
-def read_corner(lib_dir, corner, cell_name):
-    path = Path(lib_dir) / f"{LIBRARY}_{corner.name}.lib"
+def check_supplies(library, cell, entry, corner, where):
+    """Levels of the pg_pin groups, through the voltage_map, against the corner."""
+    try:
+        levels = characterize.supply_levels(entry, corner)
+    except characterize.CharacterizeError as error:
+        raise DatasheetError(str(error)) from None
+    mapped = {}
+    for arguments in library.complex.get("voltage_map", []):
+        if len(arguments) != 2:
+            raise DatasheetError(f"{library.path}: voltage_map ({', '.join(arguments)}) is not a name and a level")
+        try:
+            mapped[arguments[0]] = float(arguments[1])
+        except ValueError:
+            raise DatasheetError(f"{library.path}: voltage_map of {arguments[0]} gives {arguments[1]!r}, "
+                                 "which is not a number") from None
+
+    found = {}
+    for group in cell.children("pg_pin"):
+        name = attribute(group, "voltage_name", f"{where}: pg_pin {group.name}")
+        if name not in mapped:
+            raise DatasheetError(f"{library.path}: no voltage_map for {name}, the voltage of pg_pin {group.name}")
+        found[group.name] = mapped[name]
+    if set(found) != set(levels):
+        raise DatasheetError(f"{where}: pg_pin groups {sorted(found)} are not the supplies {sorted(levels)} "
+                             "of the cell table")
+    for pin, volts in levels.items():
+        if not math.isclose(found[pin], volts, rel_tol=1e-9, abs_tol=1e-9):
+            raise DatasheetError(f"{where}: pg_pin {pin} is at {found[pin]:g} V, but corner {corner.name} "
+                                 f"has {volts:g} V")
+
+
+def check_biases(cell, entry, where):
+    """Bias pins of the cell table, which the Liberty must mark as analog inputs."""
+    pins = {pin.name: pin for pin in cell.children("pin")}
+    biases = [pin for pin, _, _ in entry.biases]
+    for name in biases:
+        if name not in pins:
+            raise DatasheetError(f"{where}: no pin {name}, which the cell table holds as a bias")
+        if pins[name].attributes.get("direction") != "input":
+            raise DatasheetError(f"{where}: bias pin {name} is not an input")
+        if pins[name].attributes.get("is_analog") != "true":
+            raise DatasheetError(f"{where}: bias pin {name} is not marked is_analog, so it would read as logic")
+    for name, pin in pins.items():
+        if pin.attributes.get("is_analog") == "true" and name not in biases:
+            raise DatasheetError(f"{where}: pin {name} is marked is_analog, but the cell table holds no bias on it")
+    return [name for name in pins if name in biases]
+
+
+def read_corner(lib_dir, corner, entry):
+    form = LIBRARIES[entry.library]
+    path = Path(lib_dir) / f"{characterize.library_name(corner, entry.library)}.lib"
     try:
         library = liberty.read_liberty(path)
-        cell = liberty.cell(library, cell_name)
+        cell = liberty.cell(library, entry.name)
     except liberty.LibertyError as error:
         raise DatasheetError(str(error)) from None
-    where = f"{path}: cell {cell_name}"
+    where = f"{path}: cell {entry.name}"
+    if form.supply_map:
+        check_supplies(library, cell, entry, corner, where)
+    biases = check_biases(cell, entry, where)
     result = {
         "path": path,
         "thresholds": check_library(library, corner),
@@ -164,19 +255,26 @@ def read_corner(lib_dir, corner, cell_name):
         state = attribute(group, "when", f"{where}: leakage_power")
         result["leakage"][state] = number(group, "value", f"{where}: leakage_power when {state}")
 
-    # Inputs that time no output are setting pins, which only select the state of the arcs.
+    # Inputs that time no output and are no bias are setting pins, which only select the state of the arcs.
     timed = {timing.attributes.get("related_pin") for pin in cell.children("pin") for timing in pin.children("timing")}
     settings = [pin.name for pin in cell.children("pin")
-                if pin.attributes.get("direction") == "input" and pin.name not in timed]
+                if pin.attributes.get("direction") == "input" and pin.name not in timed and pin.name not in biases]
     result["settings"] = settings
+    result["biases"] = biases
 
     slews = set()
     for pin in cell.children("pin"):
         pin_where = f"{where}: pin {pin.name}"
         direction = attribute(pin, "direction", pin_where)
         capacitance = None
-        if direction == "input" or "capacitance" in pin.attributes:
+        if (direction == "input" and pin.name not in biases) or "capacitance" in pin.attributes:
             capacitance = number(pin, "capacitance", pin_where)
+
+        # Swing supply against the cell table
+        supply = pin.attributes.get("related_power_pin")
+        swing = entry.output_supply if direction == "output" else entry.power
+        if supply is not None and pin.name not in biases and supply != swing:
+            raise DatasheetError(f"{pin_where}: related_power_pin is {supply}, but the cell table gives {swing}")
         result["pins"][pin.name] = {"direction": direction, "capacitance": capacitance,
                                     "function": pin.attributes.get("function")}
         for timing in pin.children("timing"):
@@ -191,7 +289,7 @@ def read_corner(lib_dir, corner, cell_name):
                     table = liberty.table(library, timing, kind)
                 except liberty.LibertyError as error:
                     raise DatasheetError(str(error)) from None
-                tables[kind] = [grid_value(table, load, pin_where) for load in LOADS_PF]
+                tables[kind] = [grid_value(table, load, pin_where) for load in form.loads_pf]
                 slews.update(slew for slew, _ in tables[kind])
             result["arcs"][(related, pin.name, code)] = tables
         for power in pin.children("internal_power"):
@@ -213,7 +311,7 @@ def read_corner(lib_dir, corner, cell_name):
                     table = liberty.table(library, power, kind)
                 except liberty.LibertyError as error:
                     raise DatasheetError(str(error)) from None
-                slew, energies[kind] = grid_value(table, ENERGY_LOAD_PF, pin_where)
+                slew, energies[kind] = grid_value(table, form.energy_load_pf, pin_where)
                 slews.add(slew)
             result["energy"][(related, pin.name, code)] = energies
 
@@ -233,7 +331,8 @@ def read_corner(lib_dir, corner, cell_name):
     return result
 
 
-def read_size(lef_dir, cell_name):
+def read_size(lef_dir, entry):
+    cell_name = entry.name
     path = Path(lef_dir) / f"{cell_name}.lef"
     try:
         lef = kit.read_lef(path)
@@ -242,10 +341,20 @@ def read_size(lef_dir, cell_name):
     if cell_name not in lef.macros:
         raise DatasheetError(f"{path}: no MACRO {cell_name}")
     macro = lef.macros[cell_name]
-    if macro.site not in lef.sites:
-        raise DatasheetError(f"{path}: MACRO {cell_name} sits on SITE {macro.site or '(none)'}, "
-                             "which the file does not define")
-    site = lef.sites[macro.site]
+
+    # Pad abstracts leave their site to the kit's LEF, as the kit's own pads do.
+    sites = lef.sites
+    if macro.site not in sites:
+        try:
+            site_lef = LIBRARIES[entry.library].site_lef()
+            sites = kit.read_lef(site_lef).sites
+        except kit.KitError as error:
+            raise DatasheetError(f"{path}: MACRO {cell_name} sits on SITE {macro.site or '(none)'}, which the file "
+                                 f"does not define, and the kit's LEF cannot be read: {error}") from None
+        if macro.site not in sites:
+            raise DatasheetError(f"{path}: MACRO {cell_name} sits on SITE {macro.site or '(none)'}, "
+                                 f"which neither the file nor {site_lef} defines")
+    site = sites[macro.site]
     width, height = macro.size
     sites = width / site.width
     if abs(sites - round(sites)) > 1e-6 or abs(height - site.height) > 1e-6:
@@ -269,10 +378,13 @@ def cell_devices(cell_name, devices):
     return rows
 
 
-def gather(cell_name, lib_dir, lef_dir, limits=LIMITS, devices=None):
+def gather(cell, lib_dir, lef_dir, limits=LIMITS, devices=None):
+    """Figures of a cell, given by name or as a cells.Cell, from its library at every corner."""
+    entry = cell_entry(cell)
+    cell_name = entry.name
     corners = read_corners(limits)
-    results = [read_corner(lib_dir, corner, cell_name) for corner in corners]
-    size = read_size(lef_dir, cell_name)
+    results = [read_corner(lib_dir, corner, entry) for corner in corners]
+    size = read_size(lef_dir, entry)
     first = results[0]
 
     # Corner agreement
@@ -298,6 +410,10 @@ def gather(cell_name, lib_dir, lef_dir, limits=LIMITS, devices=None):
         if pin.direction.lower() != first["pins"][name]["direction"]:
             raise DatasheetError(f"{size['path']}: pin {name} is {pin.direction}, but "
                                  f"{first['pins'][name]['direction']} in {first['path']}")
+    supplies = {name: pin for name, pin in macro.pins.items() if name not in signals}
+    if set(supplies) != set(entry.supplies):
+        raise DatasheetError(f"{size['path']}: supply pins {sorted(supplies)} differ from the supplies "
+                             f"{sorted(entry.supplies)} of the cell table")
     # Liberty gives the area to six significant digits.
     if not math.isclose(size["width"] * size["height"], first["area"], rel_tol=1e-5):
         raise DatasheetError(f"{first['path']}: area {first['area']:g} is not the LEF size "
@@ -305,11 +421,12 @@ def gather(cell_name, lib_dir, lef_dir, limits=LIMITS, devices=None):
 
     return {
         "cell": cell_name,
+        "entry": entry,
         "corners": corners,
         "results": results,
         "size": size,
-        "supplies": [(name, pin.direction.lower(), pin.use.lower()) for name, pin in macro.pins.items()
-                     if name not in signals],
+        "supplies": [(name, supplies[name].direction.lower(), supplies[name].use.lower())
+                     for name in (*powers(entry), entry.ground)],
         "devices": cell_devices(cell_name, sizes.DEVICES if devices is None else devices),
     }
 
@@ -362,10 +479,49 @@ def function_sentence(cell_name, pins):
     return " ".join(sentences)
 
 
+def powers(entry):
+    return [entry.power, *(pin for pin, _ in entry.rails)]
+
+
+def level_words(entry, supply, share):
+    if share == 1:
+        return f"at {supply}"
+    if share == 0:
+        return f"at {entry.ground}"
+    return f"at {share * 100:g} % of {supply}"
+
+
+def supply_sentences(entry, outputs):
+    if not entry.rails:
+        return []
+    rails = [f"{pin} supplies the output {listing(outputs)}, at the corner's {parameter.upper()}"
+             if pin == entry.output_supply else f"{pin} is at the corner's {parameter.upper()}"
+             for pin, parameter in entry.rails]
+    return [f"{entry.power} is the core supply, at the corner's VDD, and {listing(rails)}. {entry.ground} is the "
+            "common ground.", ""]
+
+
+def bias_sentences(entry, biases):
+    if not biases:
+        return []
+    held = {pin: level_words(entry, supply, share) for pin, supply, share in entry.biases}
+    plural = len(biases) > 1
+    text = (f"{listing(biases)} {'are bias inputs' if plural else 'is a bias input'} without timing. The Liberty "
+            f"files are characterised with {listing([f'{pin} {held[pin]}' for pin in biases])}.")
+    if entry.name in BIAS_NOTES:
+        text += " " + BIAS_NOTES[entry.name]
+    return [text, ""]
+
+
 def format_datasheet(data, sources):
     cell_name = data["cell"]
+    entry = data["entry"]
+    form = LIBRARIES[entry.library]
     corners, results, size = data["corners"], data["results"], data["size"]
     first = results[0]
+    outputs = [name for name, pin in first["pins"].items() if pin["direction"] == "output"]
+    inputs = [name for name, pin in first["pins"].items()
+              if pin["direction"] == "input" and name not in first["biases"]]
     thresholds = first["thresholds"]
     names = [corner.name for corner in corners]
     libraries = [result["path"].name for result in results]
@@ -396,16 +552,19 @@ def format_datasheet(data, sources):
     for name, pin in first["pins"].items():
         capacitances = ["" if result["pins"][name]["capacitance"] is None
                         else fixed(result["pins"][name]["capacitance"], 1000, 2) for result in results]
-        pin_rows.append([name, pin["direction"], "setting" if name in settings else "signal", *capacitances])
+        use = "setting" if name in settings else "bias" if name in first["biases"] else "signal"
+        pin_rows.append([name, pin["direction"], use, *capacitances])
     for name, direction, use in data["supplies"]:
         pin_rows.append([name, direction, use, *[""] * len(results)])
     lines += table_lines(["Pin", "Direction", "Use", *[f"C, {name} (fF)" for name in names]], pin_rows)
     lines.append("")
     if any("" in cells[3:] for cells in pin_rows):
         lines += ["A blank capacitance means that the Liberty files give none for that pin.", ""]
+    lines += supply_sentences(entry, outputs)
+    lines += bias_sentences(entry, first["biases"])
 
     lines += ["## Size", ""]
-    lines += [f"The cell is {size['sites']} sites of {size['site']} wide and one row high, {plain(size['width'])} um "
+    lines += [f"The cell is {size['sites']} sites of {size['site']} wide and {form.height}, {plain(size['width'])} um "
               f"by {plain(size['height'])} um. Its area is {plain(first['area'])} um2.", ""]
 
     lines += ["## Timing", ""]
@@ -414,6 +573,10 @@ def format_datasheet(data, sources):
               f"{thresholds['slew_lower_threshold_pct']:g} % to {thresholds['slew_upper_threshold_pct']:g} %. "
               f"Every entry is at an input transition of {first['slew']:g} ns, the smallest of the tables, and the "
               "edge is that of the output.", ""]
+    if entry.output_supply != entry.power:
+        lines += [f"{listing(inputs)} {'swing' if len(inputs) > 1 else 'swings'} to {entry.power} and "
+                  f"{listing(outputs)} to {entry.output_supply}, so the input thresholds are shares of {entry.power} "
+                  f"and the output thresholds shares of {entry.output_supply}.", ""]
     codes = list(range(2 ** len(settings))) if settings else [None]
     state_columns = ["Code", "State"] if settings else []
     pairs = list(dict.fromkeys((related, output) for related, output, _ in first["arcs"]))
@@ -423,7 +586,7 @@ def format_datasheet(data, sources):
             state = [code, f"`{state_label(code, settings)}`"] if settings else []
             for name, result in zip(names, results):
                 tables = result["arcs"][(related, output, code)]
-                for index, load in enumerate(LOADS_PF):
+                for index, load in enumerate(form.loads_pf):
                     timing_rows.append([*state, name, f"{load:g}",
                                         *[fixed(tables[kind][index][1], 1000, 1) for kind in TIMING_TABLES]])
         lines += [f"From {related} to {output}:", ""]
@@ -432,8 +595,15 @@ def format_datasheet(data, sources):
         lines.append("")
 
     lines += ["## Energy", ""]
-    lines += ["The internal energy of one output edge leaves out the energy that charges the load. It is given "
-              f"at an input transition of {first['slew']:g} ns and a load of {ENERGY_LOAD_PF:g} pF.", ""]
+    if entry.rails:
+        lines += [f"The table gives Liberty's internal energy of one output edge, drawn from {listing(powers(entry))} "
+                  "together. It leaves out the energy that charges the load, which is the load times "
+                  f"{entry.output_supply} squared on a rise. It is therefore not the supply energy that a bench "
+                  "measures, and the two must not be compared. It is given at an input transition of "
+                  f"{first['slew']:g} ns and a load of {form.energy_load_pf:g} pF.", ""]
+    else:
+        lines += ["The internal energy of one output edge leaves out the energy that charges the load. It is given "
+                  f"at an input transition of {first['slew']:g} ns and a load of {form.energy_load_pf:g} pF.", ""]
     energy_rows = []
     for related, output in pairs:
         for code in codes:
@@ -453,6 +623,8 @@ def format_datasheet(data, sources):
         lines.append("")
 
     lines += ["## Leakage", ""]
+    if entry.rails:
+        lines += [f"Leakage is the standing power from {listing(powers(entry))} together.", ""]
     leakage_rows = [[f"`{state}`", *[fixed(result["leakage"][state], 1, 1) for result in results]]
                     for state in first["leakage"]]
     leakage_rows.append(["mean", *[fixed(result["mean_leakage"], 1, 1) for result in results]])
@@ -472,8 +644,8 @@ def limits_name(limits):
     return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else source_name(limits)
 
 
-def write_datasheet(cell_name, lib_dir, lef_dir, out, limits=LIMITS, devices=None):
-    data = gather(cell_name, lib_dir, lef_dir, limits, devices)
+def write_datasheet(cell, lib_dir, lef_dir, out, limits=LIMITS, devices=None):
+    data = gather(cell, lib_dir, lef_dir, limits, devices)
     sources = (f"{source_name(lib_dir)}, {source_name(lef_dir)}, peak_damper/sizes.py "
                f"and {limits_name(limits)}")
     text = format_datasheet(data, sources)
@@ -485,7 +657,7 @@ def write_datasheet(cell_name, lib_dir, lef_dir, out, limits=LIMITS, devices=Non
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m peak_damper.datasheet",
-                                     description="Write the Markdown datasheet of a row cell.")
+                                     description="Write the Markdown datasheet of a row or pad-ring cell.")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--lib-dir", required=True)
     parser.add_argument("--lef-dir", required=True)
