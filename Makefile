@@ -88,7 +88,7 @@ $(ROW_CELLS:%=build/verilog/%.v): build/verilog/%.v: build/lib/peak_damper_rows_
 $(RING_CELLS:%=build/verilog/%.v): build/verilog/%.v: build/lib/peak_damper_ring_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py peak_damper/paths.py
 	$(PYTHON) -m peak_damper.verilog --lib $< --cell $* --load $(PAD_VIEW_LOAD) --out $@
 
-build/datasheets/%.md: $(LIBS) build/lef/%.lef peak_damper/datasheet.py peak_damper/liberty.py peak_damper/sizes.py \
+build/datasheets/%.md: $(LIBS) build/lef/%.lef peak_damper/datasheet.py peak_damper/liberty.py peak_damper/sizes.py peak_damper/cells.py \
 		peak_damper/kit.py peak_damper/verilog.py peak_damper/characterize.py peak_damper/paths.py signoff/peak_damper.limits.toml
 	$(PYTHON) -m peak_damper.datasheet --cell $* --lib-dir build/lib --lef-dir build/lef --out $@
 
