@@ -19,7 +19,9 @@ SUPPLIES = {"VDD": "POWER", "IOVDD": "POWER", "VSS": "GROUND"}
 CLASSES = ("INPUT", "OUTPUT", "INOUT", "POWER", "SPACER")
 
 # The lower layers are obstructed over the whole cell, as in the kit's pads,
-# so that no router enters the pad's own wiring.
+# so that no router enters the pad's own wiring. Cuts above them lie under
+# pins or obstructed metal, so they are left out, which keeps the abstract
+# small: the rail ties alone hold thousands of cuts.
 COVERED = ("Metal1", "Via1", "Metal2")
 
 
@@ -129,13 +131,12 @@ def extract(gds, cell_name, directions):
     check_rails(layout, owned, width, where)
 
     obstructions = {}
-    for layer in METALS + VIAS:
+    for layer in METALS + COVERED[1:2]:
         shape = Shape()
         if layer in COVERED:
             shape.rects.append((0, 0, width, height))
         else:
-            shapes = free[layer] if layer in METALS else list(layer_region(layout, cell, layer).each())
-            for polygon in shapes:
+            for polygon in free[layer]:
                 shape.extend(polygon_shape(polygon, layout.dbu, f"{where}: {layer} obstruction"))
         if shape.rects or shape.polygons:
             obstructions[layer] = shape

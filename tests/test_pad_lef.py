@@ -76,10 +76,11 @@ def test_pad_abstract(pad_gds, tmp_path):
     assert "PIN IOVDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;" in text
     assert "PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;" in text
     assert "PIN VBN\n    DIRECTION INPUT ;" in text
-    # Unlabelled Metal3 under the pad pin and the Via2 are obstructions, the lower layers are covered whole
+    # Unlabelled Metal3 under the pad pin is an obstruction, the lower layers are covered whole, and the
+    # cuts above Via1 are left out
     obstructions = text[text.index("  OBS"):]
     assert "LAYER Metal3 ;\n      RECT 5 0 75 3 ;" in obstructions
-    assert "LAYER Via2 ;\n      RECT 2 1 2.19 1.19 ;" in obstructions
+    assert "Via2" not in obstructions
     for layer in ("Metal1", "Via1", "Metal2"):
         assert f"LAYER {layer} ;\n      RECT 0 0 80 180 ;" in obstructions
 
