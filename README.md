@@ -10,7 +10,8 @@ peak-damper is a cell library for IHP SG13G2 that carries a data bit off chip. A
 | pe_psf_4 | core row | positive spike filter, Y = A with high pulses shorter than the setting removed | drawn, characterised, in lane 0 of pe_port4 |
 | pe_nsf_4 | core row | negative spike filter | not built |
 | pe_tbuf_8, pe_tbuf_16 | core row | tapered buffers | not built |
-| pe_iopad_ws, pe_iopad_plain | pad ring | wave-shaped and plain output pads | not built |
+| pe_iopad_ws | pad ring | wave-shaped 3.3 V output pad, PAD = A | drawn, characterised at bias code 0 |
+| pe_iopad_plain | pad ring | the same pad without transmission gates | not built |
 | pe_vbgen, pe_clamp, pe_railfill, pe_ioslice_4 | pad ring | bias, rail clamp, rail fill, four-pad slice | not built |
 | pe_port4 | block | four-bit output port | first version routed |
 
@@ -46,6 +47,29 @@ The filter_spikes bench (benches/filter_spikes.py) drives the extracted filter w
 | area | 121.56 um2 (67 sites) | | 112.49 um2 | |
 
 At the typical corner every threshold lies within 10% of its setting, which the kit composite misses at codes 0 and 1 because its select delays only the tap. At the slow corner the plain stages stretch about 1.6 times, so every pulse of 1.1 times a setting is lost there (signoff/pending), as it is with the kit composite. The cell is also over the area row of 84.4 um2, because the select, its copy and the AND take 35 sites beside the 32 of the stages. The filter stage study is to bring both within their rows.
+
+### pe_iopad_ws
+
+The wave-shaped output pad takes A from the core at 1.2 V and drives PAD at 3.3 V. It is 80 um by 180 um on the kit's sg13g2_ioSite, the pitch and height of the kit's sg13g2_io pads, and its ring rails sit on the same metals and heights as theirs, so our pads continue the kit's fillers and pads. VSS takes the places of both of the kit's grounds (iovss and vss), because every NMOS of the ring and every core cell taps the one substrate. VBN and VBP cross the cell as Metal3 bias lines at y = 120 to 122 um and 123 to 125 um, so that pe_vbgen will reach every pad of the slice by abutment. A is on Metal2 at the top edge, where the kit's c2p is, and PAD is on TopMetal2 along the bottom edge from x = 5 to 75 um, where the flow places the 70 um bond pad. layout/pad_template.py holds these places, and tests/test_pad_template.py reads each of them back from the kit's LEF.
+
+Two sg13_lv inverters buffer A in the VDD domain, and their two phases drive a cross-coupled sg13_hv level shifter to IOVDD. From there a pull-up chain and a pull-down chain of three sg13_hv inverters each drive the final PMOS and NMOS gates. The last inverter of each chain is skewed, so that a final device is turned off fast and turned on slowly, and the two are not on together. Each final gate is reached through a transmission gate whose NMOS is biased by VBN and whose PMOS by VBP. The gate is skewed the same way: the device that passes the turn-on edge is 1 um wide and the one that passes the turn-off edge 10 um (pull-up) or 5 um (pull-down). The final driver is 110 um of sg13_hv_pmos and 36 um of sg13_hv_nmos at the kit pads' 0.6 um length, sized to the kit's 16 mA rating with 2 to 4% to spare at both corners. Two clamps held off, an sg13_hv_nmos with its gate on VSS and an sg13_hv_pmos with its gate on IOVDD, 20 um each, conduct beyond the rails through their drain junctions. The pad has no diode device, because the kit's antenna-diode models stall ngspice on the pad bench.
+
+The layout places the final NMOS and its clamp in one substrate guard ring under the lowest VSS rail, and the final PMOS and its clamp in an IOVDD NWell with its own guard ring under the lower IOVDD rail. Their drains reach the PAD band on wide Metal1 and Metal2 buses, and a via stack takes PAD up to TopMetal2. The pre-driver sits in two rows between the upper IOVDD rail and the middle VSS rail, with the bias lines between the rows, and the sg13_lv buffer sits under A. The Liberty holds the pad at bias code 0 (VBN at IOVDD, VBP at VSS), where the transmission gates are fully on. The other codes come from the pad_ring bench with pe_vbgen, in the next pad issue. The load grid of the pad's Liberty runs from 0.5 to 10 pF.
+
+Figures from the pad_ron and pad_drive benches in `signoff run` on the extracted pad, and from the ring Liberty (`make lib`) at 5 pF and the smallest input transition, beside the kit's sg13g2_IOPadOut16mA in its own Liberty at 5 pF:
+
+| figure | typical | slow | row |
+|---|---|---|---|
+| on-resistance of the pull-down, V/I with PAD at 10% of IOVDD | 56.76 ohm | 91.89 ohm | below 126.5 ohm |
+| on-resistance of the pull-up, with PAD at 90% of IOVDD | 68.88 ohm | 107.66 ohm | below 126.5 ohm |
+| sink current with PAD held at IOVDD | 16.377 mA | 9.685 mA | 16 and 9.3 mA at least |
+| source current with PAD held at 0 V | 16.488 mA | 9.741 mA | 16 and 9.3 mA at least |
+| delay A to PAD into 5 pF, rise and fall | 3.10 and 3.04 ns | 5.10 and 5.58 ns | |
+| transition into 5 pF, rise and fall, 20% to 80% | 1.11 and 1.22 ns | 1.69 and 1.97 ns | |
+| sg13g2_IOPadOut16mA delay into 5 pF, rise and fall | 2.01 and 1.74 ns | 3.38 and 3.25 ns | |
+| sg13g2_IOPadOut16mA transition, 10% to 90% | 1.37 and 1.31 ns | 2.08 and 2.02 ns | |
+
+Our pad is about 1.1 ns slower than the kit's at the typical corner and 2 ns at the slow one, which the shaping costs by design: the level shifter, three inverter stages and the narrow side of each transmission gate lie between A and the final gates, where the kit's pad has a level shifter alone. Both on-resistances lie below the critical resistance of 126.5 ohm for 20 nH and 5 pF (`python3 -m peak_damper.damping --inductance 20n --capacitance 5p`), so the bare driver rings, as the wave-shaper paper intends.
 
 ### pe_port4
 
@@ -107,9 +131,9 @@ The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specifi
 | folder | holds |
 |---|---|
 | xschem/ | schematics, symbols and the xschemrc |
-| layout/ | klayout.db scripts and the row template |
-| peak_damper/ | the size table, the netlist, LEF, Liberty, Verilog, datasheet and area-table writers, the filter_spikes bench and the monitor checks |
-| benches/ | ngspice decks and the filter_spikes command that sign-off runs on the extracted cells, and the kit composite of the filter |
+| layout/ | klayout.db scripts, the row template and the pad template |
+| peak_damper/ | the size table, the damping calculator, the netlist, LEF, Liberty, Verilog, datasheet and area-table writers, the filter_spikes and pad DC benches and the monitor checks |
+| benches/ | ngspice decks and the filter_spikes, pad_ron and pad_drive commands that sign-off runs on the extracted cells, and the kit composite of the filter |
 | flow/pe_port4/ | the port block's RTL, flow configuration, SDC and floorplan hook |
 | views/ | committed CDL, LEF, Liberty and Verilog |
 | signoff/ | the configuration, the locked limits and the pending list |

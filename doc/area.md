@@ -9,11 +9,11 @@ Each cell's area is its LEF size. A row marked stretch is our target, the others
 | pe_sfdly_1 | 14.5152 | sfdly_area_target | 14.52 | stretch | met | sg13g2_dlygate4sd3_1 16.3296, sg13g2_dlygate4sd1_1 14.5152 |
 | pe_psf_4 | 121.565 | psf_area | 84.4 | limit | missed | 4 sg13g2_dlygate4sd3_1, sg13g2_mux4_1 and sg13g2_and2_1 112.493 |
 | pe_psf_4 | 121.565 | psf_area_target | 67.5 | stretch | missed | 4 sg13g2_dlygate4sd3_1, sg13g2_mux4_1 and sg13g2_and2_1 112.493 |
+| pe_iopad_ws | 14400 | iopad_ws_area | 14400 | limit | met | sg13g2_IOPadOut16mA 14400 |
 | pe_nsf_4 | | nsf_area | 84.4 | limit | not built | |
 | pe_nsf_4 | | nsf_area_target | 67.5 | stretch | not built | |
 | pe_tbuf_8 | | tbuf_8_area | 23.59 | limit | not built | |
 | pe_tbuf_16 | | tbuf_16_area | 45.36 | limit | not built | |
-| pe_iopad_ws | | iopad_ws_area | 14400 | limit | not built | |
 | pe_iopad_plain | | iopad_plain_area | 14400 | limit | not built | |
 | pe_vbgen | | vbgen_area | 3600 | limit | not built | |
 | pe_clamp | | clamp_area | 7200 | limit | not built | |
