@@ -62,7 +62,11 @@ First review
      - high
      - One ground, VSS, carried where the kit's pads carry both grounds. The
        pad bench has one VSS lead.
-     - The ring cells, not built yet.
+     - pe_iopad_ws carries VSS on the heights of both of the kit's grounds,
+       which tests/test_pad_template.py reads from the kit's LEF, and its
+       lvs in ``signoff run`` finds one VSS with the guard rings and the
+       rails on it. The other ring cells and the routed slice come with
+       their cells.
    * - 5
      - A fault patched only into the schematic either crashes extraction or
        leaves the layout unchanged, so the named row passes.
@@ -72,8 +76,9 @@ First review
        on a clean copy.
      - The fault psf_select_swap swaps S0 and S1 in the schematic and the
        layout script, its build remakes CDL, GDS and extraction, and
-       spec:psf_spikes_kept must fail (``signoff run``, faults). The faults
-       of pe_iopad_ws and pe_vbgen come with their cells.
+       spec:psf_spikes_kept must fail (``signoff run``, faults). The fault
+       of pe_iopad_ws comes with the pad_ring bench, whose row it must fail,
+       and that of pe_vbgen with its cell.
    * - 6
      - A positive filter followed by a negative one passes a low spike whole,
        because the AND repeats it one setting later.
@@ -95,7 +100,10 @@ First review
      - medium
      - Equal clamp diodes from PAD to IOVDD and to VSS in both pads, and a
        project row on the peak voltage across each final device.
-     - The pads and pad_ring, not built yet.
+     - pe_iopad_ws has two equal clamps of 20 um, thick-oxide MOS devices
+       held off whose drain junctions conduct beyond the rails, because the
+       kit's diode models stall ngspice on the pad bench. pe_iopad_plain and
+       the peak-stress rows of pad_ring come in the next pad issue.
    * - 9
      - Four 8-site stages leave no room for the select and the AND in
        67.5 um2.
@@ -119,7 +127,9 @@ First review
      - medium
      - Drive is rated as the kit rates its pads, with the pad held at the
        opposite rail.
-     - pad_drive, not built yet.
+     - The pad_drive bench of ``signoff run`` on the extracted pe_iopad_ws:
+       16.377 mA sink and 16.488 mA source at the typical corner, 9.685 and
+       9.741 mA at the slow one. pe_iopad_plain comes with its cell.
    * - 12
      - No stage ratio from 3 to 8 beats sg13g2_buf_8 on delay and energy at
        once.
