@@ -138,19 +138,24 @@ class RowCell:
         self.pin("VDD", 0, row.HEIGHT - half, self.width, row.HEIGHT + half)
 
     def write(self, path):
-        """Merge each layer, drop the PCell sub-cells and write the GDS."""
-        for layer in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD", "NWell"):
-            shapes = self.cell.shapes(self.layers[layer])
-            merged = db.Region(shapes).merged()
-            shapes.clear()
-            shapes.insert(merged)
-        keep = self.cell.cell_index()
-        for index in [c.cell_index() for c in self.layout.each_cell() if c.cell_index() != keep]:
-            self.layout.delete_cell(index)
-        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-        options = db.SaveLayoutOptions()
-        options.write_context_info = False
-        self.layout.write(path, options)
+        layers = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD", "NWell")
+        write_flat(self.layout, self.cell, [self.layers[layer] for layer in layers], path)
+
+
+def write_flat(layout, cell, layers, path):
+    """Merge each of the layers, drop the PCell sub-cells and write the GDS."""
+    for index in layers:
+        shapes = cell.shapes(index)
+        merged = db.Region(shapes).merged()
+        shapes.clear()
+        shapes.insert(merged)
+    keep = cell.cell_index()
+    for index in [other.cell_index() for other in layout.each_cell() if other.cell_index() != keep]:
+        layout.delete_cell(index)
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(path, options)
 
 
 def sites_for(width):

@@ -11,7 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
 import pad_template as pad  # noqa: E402
-from cells import DBU, box, sizes, um  # noqa: E402
+from cells import DBU, box, sizes, um, write_flat  # noqa: E402
 
 # Layers that we keep from the kit's device PCells. Wells and implants are ours.
 DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "ThickGateOx")
@@ -315,18 +315,4 @@ class PadCell:
     # Output
 
     def write(self, path):
-        """Merge each layer, drop the PCell sub-cells and write the GDS."""
-        for name, index in self.layers.items():
-            if name.endswith(".text"):
-                continue
-            shapes = self.cell.shapes(index)
-            merged = db.Region(shapes).merged()
-            shapes.clear()
-            shapes.insert(merged)
-        keep = self.cell.cell_index()
-        for index in [c.cell_index() for c in self.layout.each_cell() if c.cell_index() != keep]:
-            self.layout.delete_cell(index)
-        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-        options = db.SaveLayoutOptions()
-        options.write_context_info = False
-        self.layout.write(path, options)
+        write_flat(self.layout, self.cell, [index for name, index in self.layers.items() if not name.endswith(".text")], path)

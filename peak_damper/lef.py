@@ -143,18 +143,18 @@ def format_um(nm):
 
 # Extraction
 
-def layer_region(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
+def layer_region(layout, cell, name, layers=LAYERS):
+    index = layout.find_layer(*layers[name])
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def labels(layout, cell):
-    """Text labels on the Metal1 text and pin layers, as (name, point)."""
+def labels(layout, cell, names=LABEL_LAYERS, layers=LAYERS):
+    """Text labels on the given layers, by default Metal1's text and pin layers, as (name, x, y)."""
     found = []
-    for name in LABEL_LAYERS:
-        index = layout.find_layer(*LAYERS[name])
+    for name in names:
+        index = layout.find_layer(*layers[name])
         if index is None:
             continue
         iterator = cell.begin_shapes_rec(index)
@@ -167,10 +167,10 @@ def labels(layout, cell):
     return sorted(set(found))
 
 
-def boundary(layout, cell, where):
-    region = layer_region(layout, cell, "prBoundary")
+def boundary(layout, cell, where, template=TEMPLATE, height_name="row height"):
+    region = layer_region(layout, cell, "prBoundary", template.LAYERS)
     if region.is_empty():
-        layer = LAYERS["prBoundary"]
+        layer = template.LAYERS["prBoundary"]
         raise LefError(f"{where}: no prBoundary on layer {layer[0]}/{layer[1]}")
     if region.count() != 1 or not next(iter(region.each())).is_box():
         raise LefError(f"{where}: prBoundary is not a single rectangle")
@@ -180,13 +180,13 @@ def boundary(layout, cell, where):
     if (left, bottom) != (0, 0):
         raise LefError(f"{where}: prBoundary starts at ({format_um(left)}, {format_um(bottom)}), "
                        "not at the origin")
-    site = round(TEMPLATE.SITE_WIDTH * 1000)
+    site = round(template.SITE_WIDTH * 1000)
     if width % site:
         raise LefError(f"{where}: width {format_um(width)} um is not a whole number of "
-                       f"{TEMPLATE.SITE_WIDTH} um sites")
-    if height != round(TEMPLATE.HEIGHT * 1000):
-        raise LefError(f"{where}: height {format_um(height)} um is not the row height "
-                       f"{TEMPLATE.HEIGHT} um")
+                       f"{template.SITE_WIDTH} um sites")
+    if height != round(template.HEIGHT * 1000):
+        raise LefError(f"{where}: height {format_um(height)} um is not the {height_name} "
+                       f"{template.HEIGHT} um")
     return width, height
 
 
@@ -366,12 +366,15 @@ def format_lef(abstract, source):
     return "\n".join(lines) + "\n"
 
 
-def write_lef(gds, cell, out, directions=None):
-    text = format_lef(extract(gds, cell, directions), source_name(gds))
+def save(text, out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return text
+
+
+def write_lef(gds, cell, out, directions=None):
+    return save(format_lef(extract(gds, cell, directions), source_name(gds)), out)
 
 
 def main(argv=None):

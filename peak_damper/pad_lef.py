@@ -2,12 +2,11 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from peak_damper import kit
-from peak_damper.lef import LefError, PinAbstract, Shape, format_um, geometry_lines, parse_pins, polygon_shape, to_nm
+from peak_damper import kit, lef
+from peak_damper.lef import LefError, PinAbstract, Shape, format_um, geometry_lines, parse_pins, polygon_shape, save, to_nm
 from peak_damper.paths import source_name
 
 TEMPLATE = kit.pad_template()
@@ -26,45 +25,7 @@ COVERED = ("Metal1", "Via1", "Metal2")
 
 
 def layer_region(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def labels(layout, cell, metal):
-    """Text labels of one metal, on its text and pin purposes, as (name, x, y)."""
-    found = set()
-    for purpose in (f"{metal}.text", f"{metal}.pin"):
-        index = layout.find_layer(*LAYERS[purpose])
-        if index is None:
-            continue
-        iterator = cell.begin_shapes_rec(index)
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if shape.is_text():
-                text = shape.text.transformed(iterator.trans())
-                found.add((text.string.strip(), text.x, text.y))
-            iterator.next()
-    return sorted(found)
-
-
-def boundary(layout, cell, where):
-    region = layer_region(layout, cell, "prBoundary")
-    if region.count() != 1 or not next(iter(region.each())).is_box():
-        layer = LAYERS["prBoundary"]
-        raise LefError(f"{where}: no single prBoundary rectangle on layer {layer[0]}/{layer[1]}")
-    box = region.bbox()
-    left, bottom = to_nm(box.left, layout.dbu, where), to_nm(box.bottom, layout.dbu, where)
-    width, height = to_nm(box.width(), layout.dbu, where), to_nm(box.height(), layout.dbu, where)
-    if (left, bottom) != (0, 0):
-        raise LefError(f"{where}: prBoundary starts at ({format_um(left)}, {format_um(bottom)}), not at the origin")
-    site = round(TEMPLATE.SITE_WIDTH * 1000)
-    if width % site:
-        raise LefError(f"{where}: width {format_um(width)} um is not a whole number of {TEMPLATE.SITE_WIDTH} um sites")
-    if height != round(TEMPLATE.HEIGHT * 1000):
-        raise LefError(f"{where}: height {format_um(height)} um is not the ring height {TEMPLATE.HEIGHT} um")
-    return width, height
+    return lef.layer_region(layout, cell, name, LAYERS)
 
 
 def check_rails(layout, owned, width, where):
@@ -90,7 +51,7 @@ def extract(gds, cell_name, directions):
     cell = layout.cell(cell_name)
     if cell is None:
         raise LefError(f"{gds}: no cell {cell_name}")
-    width, height = boundary(layout, cell, where)
+    width, height = lef.boundary(layout, cell, where, TEMPLATE, "ring height")
 
     pins, owned, free = {}, {}, {}
     for metal in METALS:
@@ -100,7 +61,7 @@ def extract(gds, cell_name, directions):
             raise LefError(f"{where}: a {metal} pin shape lies outside {metal}")
         polygons = list(region.each())
         owners = {}
-        for name, x, y in labels(layout, cell, metal):
+        for name, x, y in lef.labels(layout, cell, (f"{metal}.text", f"{metal}.pin"), LAYERS):
             if not name or any(character.isspace() or character in ';#"' for character in name):
                 raise LefError(f"{where}: label {name!r} is no usable pin name")
             hits = [index for index, polygon in enumerate(polygons) if polygon.inside(db.Point(x, y))]
@@ -179,11 +140,7 @@ def format_lef(name, pad_class, width, height, pins, obstructions, source):
 def write_lef(gds, cell, out, directions, pad_class):
     if pad_class not in CLASSES:
         raise LefError(f"pad class {pad_class!r} is not one of {', '.join(CLASSES)}")
-    text = format_lef(cell, pad_class, *extract(gds, cell, directions), source_name(gds))
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return text
+    return save(format_lef(cell, pad_class, *extract(gds, cell, directions), source_name(gds)), out)
 
 
 def main(argv=None):

@@ -178,21 +178,29 @@ def test_liberty_names_and_contents(ideal_library):
     assert fall == pytest.approx(math.log(2) * DOWN_OHM * loads * 1e-3, rel=0.02, abs=0.001)
 
 
-def test_liberty_reads_in_opensta(ideal_library, tmp_path):
+def read_in_opensta(library, cell, tmp_path):
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {ideal_library}\nputs [get_full_name [get_lib_cells */ideal_buffer]]\n")
+    script.write_text(f"read_liberty {library}\nputs [get_full_name [get_lib_cells */{cell}]]\n")
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
-    assert "ideal_buffer" in output
+    assert cell in output
     assert not re.search(r"warning|error", output, re.I), output
 
 
-def test_liberty_reads_in_yosys(ideal_library):
-    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {ideal_library}"], capture_output=True, text=True, timeout=60)
+def read_in_yosys(library):
+    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {library}"], capture_output=True, text=True, timeout=60)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert not re.search(r"warning|error", output, re.I), output
+
+
+def test_liberty_reads_in_opensta(ideal_library, tmp_path):
+    read_in_opensta(ideal_library, "ideal_buffer", tmp_path)
+
+
+def test_liberty_reads_in_yosys(ideal_library):
+    read_in_yosys(ideal_library)
 
 
 # Kit cell against the kit's Liberty
@@ -464,17 +472,8 @@ def test_pad_liberty_names_and_contents(pad_library):
 
 
 def test_pad_liberty_reads_in_opensta(pad_library, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {pad_library}\nputs [get_full_name [get_lib_cells */ideal_pad]]\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output
-    assert "ideal_pad" in output
-    assert not re.search(r"warning|error", output, re.I), output
+    read_in_opensta(pad_library, "ideal_pad", tmp_path)
 
 
 def test_pad_liberty_reads_in_yosys(pad_library):
-    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {pad_library}"], capture_output=True, text=True, timeout=60)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output
-    assert not re.search(r"warning|error", output, re.I), output
+    read_in_yosys(pad_library)
