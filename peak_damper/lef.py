@@ -236,9 +236,8 @@ def check_metal2_keepout(layout, cell, height, where):
                            "puts the Metal2 of its via stacks")
 
 
-def extract(gds, cell_name, directions=None):
-    """Read one cell of a GDS into a CellAbstract, with coordinates in nm."""
-    where = f"{gds}: cell {cell_name}"
+def open_cell(gds, cell_name):
+    """Layout and cell of a GDS, with the place name that errors give."""
     try:
         layout = kit.load_gds(gds)
     except kit.KitError as error:
@@ -246,6 +245,12 @@ def extract(gds, cell_name, directions=None):
     cell = layout.cell(cell_name)
     if cell is None:
         raise LefError(f"{gds}: no cell {cell_name}")
+    return layout, cell, f"{gds}: cell {cell_name}"
+
+
+def extract(gds, cell_name, directions=None):
+    """Read one cell of a GDS into a CellAbstract, with coordinates in nm."""
+    layout, cell, where = open_cell(gds, cell_name)
     width, height = boundary(layout, cell, where)
 
     table = dict(DIRECTIONS)

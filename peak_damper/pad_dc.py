@@ -9,13 +9,15 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from peak_damper import cells
 from peak_damper import characterize as char
 
 ROOT = char.ROOT
 
 # Pads by cell, with the prefix of their figures
 CELLS = {"pe_iopad_ws": "ws", "pe_iopad_plain": "plain"}
-PORTS = ("A", "VBN", "VBP", "PAD", "VDD", "IOVDD", "VSS")
+# The plain twin keeps the pins of the wave-shaped pad
+PORTS = cells.cell("pe_iopad_ws").ports
 
 # The on-resistance of a half is read with the pad 10% of IOVDD away from the
 # rail that it drives to, on the linear part of its curve: the pull-down at

@@ -34,8 +34,7 @@ def check_rails(layout, owned, width, where):
         for metal, bands in layers.items():
             covered = owned.get((net, metal), db.Region())
             for bottom, top in bands:
-                band = db.Region(db.Box(0, round(bottom * 1000 / (layout.dbu * 1000)), round(width / (layout.dbu * 1000)),
-                                        round(top * 1000 / (layout.dbu * 1000))))
+                band = db.Region(db.Box(0, round(bottom / layout.dbu), round(width / 1000 / layout.dbu), round(top / layout.dbu)))
                 if not (band - covered).is_empty():
                     raise LefError(f"{where}: {net} does not cover its {metal} rail from y {bottom:g} to {top:g} um "
                                    "across the whole width")
@@ -43,14 +42,7 @@ def check_rails(layout, owned, width, where):
 
 def extract(gds, cell_name, directions):
     """Read one pad of a GDS into pins and obstructions, with coordinates in nm."""
-    where = f"{gds}: cell {cell_name}"
-    try:
-        layout = kit.load_gds(gds)
-    except kit.KitError as error:
-        raise LefError(str(error)) from error
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LefError(f"{gds}: no cell {cell_name}")
+    layout, cell, where = lef.open_cell(gds, cell_name)
     width, height = lef.boundary(layout, cell, where, TEMPLATE, "ring height")
 
     pins, owned, free = {}, {}, {}
