@@ -60,12 +60,12 @@ build/cdl/%.cdl: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/pe_sfdly_1.sym
 	$(PYTHON) -m peak_damper.netlist $* --out build/cdl
 
 $(ROW_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/cells.py layout/stage.py layout/row_template.py peak_damper/sizes.py
-	@mkdir -p build/gds
-	klayout -zz -rd out=$@ -r layout/$*.py
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -rd out=$@ -r layout/$*.py
 
 $(RING_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/pads.py layout/cells.py layout/pad_template.py peak_damper/sizes.py
-	@mkdir -p build/gds
-	klayout -zz -rd out=$@ -r layout/$*.py
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -rd out=$@ -r layout/$*.py
 
 $(ROW_LEF): build/lef/%.lef: build/gds/%.gds peak_damper/lef.py peak_damper/kit.py peak_damper/paths.py
 	$(PYTHON) -m peak_damper.lef --gds $< --cell $* --pins $(pins_$*) --out $@
