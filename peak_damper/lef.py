@@ -16,11 +16,6 @@ LAYERS = TEMPLATE.LAYERS
 # Manufacturing grid of sg13g2_tech.lef, in nm
 GRID_NM = 5
 
-# The site is written into every abstract as well, so that OpenROAD can read
-# it next to the tech LEF alone. Beside the kit LEF it only notes a duplicate.
-SITE_CLASS = "CORE"
-SITE_SYMMETRY = "Y"
-
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT"}
 ALLOWED_DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
@@ -337,12 +332,6 @@ def format_lef(abstract, source):
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
-        "",
-        f"SITE {TEMPLATE.SITE}",
-        f"  CLASS {SITE_CLASS} ;",
-        f"  SYMMETRY {SITE_SYMMETRY} ;",
-        f"  SIZE {format_um(round(TEMPLATE.SITE_WIDTH * 1000))} BY {format_um(abstract.height)} ;",
-        f"END {TEMPLATE.SITE}",
         "",
         f"MACRO {name}",
         "  CLASS CORE ;",

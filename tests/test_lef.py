@@ -65,7 +65,10 @@ def test_small_cell_abstract(cell_gds, tmp_path):
     assert macro.size == (0.96, 3.78)
     assert macro.symmetry == ("X", "Y")
     assert macro.site == "CoreSite"
-    assert kit.read_site(out) == kit.Site("CoreSite", 0.48, 3.78, "CORE", ("Y",))
+
+    # The site is the kit's, so the abstract refers to it and does not define it
+    assert "CoreSite" not in kit.read_lef(out).sites
+    assert re.search(r"^\s*SITE CoreSite\s*$", text, re.M) is None
 
     assert sorted(macro.pins) == ["A", "VDD", "VSS", "Y"]
     expected = {"A": ("INPUT", "SIGNAL", ""), "Y": ("OUTPUT", "SIGNAL", ""),
@@ -90,6 +93,45 @@ def test_rails_are_written_like_the_kit(cell_gds, tmp_path):
     text = lef.write_lef(cell_gds, "pd_test_1", tmp_path / "pd_test_1.lef")
     assert "        RECT 0 -0.22 0.96 0.22 ;\n" in text
     assert "        RECT 0 3.56 0.96 4 ;\n" in text
+
+
+def read_in_openroad(tmp_path, lefs, master):
+    """OpenROAD's log of reading the kit's LEFs and then ours, with the site that master names."""
+    script = tmp_path / "read.tcl"
+    reads = [kit.tech_lef(), kit.stdcell_lef(), kit.io_lef(), *lefs]
+    script.write_text("".join(f"read_lef {path}\n" for path in reads)
+                      + f"puts \"site [[[[ord::get_db] findMaster {master}] getSite] getName]\"\nexit\n")
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                          text=True, timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    return output
+
+
+def test_abstract_reads_beside_the_kit_lef(cell_gds, tmp_path):
+    out = tmp_path / "pd_test_1.lef"
+    lef.write_lef(cell_gds, "pd_test_1", out)
+    output = read_in_openroad(tmp_path, [out], "pd_test_1")
+    assert f"LEF file: {out}, created 1 library cells" in output
+    assert "site CoreSite" in output
+    assert "Duplicate site" not in output, output
+    assert "[ERROR" not in output and "[WARNING" not in output, output
+
+
+def test_a_site_defined_again_is_seen(cell_gds, tmp_path):
+    out = tmp_path / "pd_test_1.lef"
+    text = lef.write_lef(cell_gds, "pd_test_1", out)
+    out.write_text(text.replace("MACRO pd_test_1\n", "SITE CoreSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+                                "  SIZE 0.48 BY 3.78 ;\nEND CoreSite\n\nMACRO pd_test_1\n"))
+    assert "Duplicate site CoreSite" in read_in_openroad(tmp_path, [out], "pd_test_1")
+
+
+def test_committed_views_read_beside_the_kit_lef(tmp_path):
+    views = sorted((ROOT / "views" / "lef").glob("*.lef"))
+    assert views
+    output = read_in_openroad(tmp_path, views, "pe_sfdly_1")
+    assert "Duplicate site" not in output, output
+    assert "[ERROR" not in output and "[WARNING" not in output, output
 
 
 def test_rebuild_is_byte_identical(cell_gds, tmp_path):
@@ -120,19 +162,6 @@ def test_command_line_reports_errors(tmp_path):
     assert result.returncode != 0
     assert "no prBoundary on layer 189/4" in result.stderr
     assert not (tmp_path / "pd_test_1.lef").exists()
-
-
-def test_openroad_reads_the_abstract(cell_gds, tmp_path):
-    out = tmp_path / "pd_test_1.lef"
-    lef.write_lef(cell_gds, "pd_test_1", out)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_lef {kit.tech_lef()}\nread_lef {out}\n")
-    result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "created 1 library cells" in output
-    assert not re.search(r"\[(ERROR|WARNING)", output), output
 
 
 def test_other_layers_and_slanted_shapes_go_to_obs(cell_gds, tmp_path):
@@ -245,12 +274,9 @@ def test_missing_gds_and_cell_are_reported(cell_gds):
         lef.extract(cell_gds, "pd_nocell")
 
 
-def test_grid_and_site_match_kit():
+def test_grid_matches_kit():
     statements = kit.read_lef(kit.tech_lef()).statements
     assert float(statements["MANUFACTURINGGRID"][0]) * 1000 == pytest.approx(lef.GRID_NM)
-    site = kit.read_site(kit.stdcell_lef())
-    assert site.site_class == lef.SITE_CLASS
-    assert site.symmetry == (lef.SITE_SYMMETRY,)
 
 
 # Kit cells read back against the kit LEF
