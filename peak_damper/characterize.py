@@ -483,7 +483,8 @@ def parse_points(text, points, log, fields=FIELDS):
     missing = [at for at in range(len(points)) if at not in found]
     if missing:
         slew, load = points[missing[0]]
-        more = f" and {len(missing) - 1} more points" if len(missing) > 1 else ""
+        others = len(missing) - 1
+        more = f" and {others} more point{'s' if others > 1 else ''}" if others else ""
         raise CharacterizeError(f"ngspice left slew {slew:g} ns, load {load:g} pF{more} unmeasured{first_error(text)}; see {log}")
     return [found[at] for at in range(len(points))]
 

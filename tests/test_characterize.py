@@ -130,6 +130,30 @@ def test_unmeasured_point_writes_no_liberty(tmp_path):
     assert not list((tmp_path / "lib").glob("*.lib"))
 
 
+POINTS = [(0.0186, 0.001), (0.0186, 0.0234), (0.0966, 0.001), (0.0966, 0.0234), (0.174, 0.001)]
+
+
+@pytest.mark.parametrize("case, count, message", [
+    ("sweep_two_unmeasured", 4, "ngspice left slew 0.0186 ns, load 0.0234 pF and 1 more point unmeasured; see LOG"),
+    ("sweep_two_unmeasured", 5, "ngspice left slew 0.0186 ns, load 0.0234 pF and 2 more points unmeasured; see LOG"),
+    ("sweep_two_unmeasured", 2, "ngspice left slew 0.0186 ns, load 0.0234 pF unmeasured; see LOG"),
+    ("sweep_unmeasured_error", 3,
+     "ngspice left slew 0.0186 ns, load 0.0234 pF and 1 more point unmeasured (measure tdelay failed); see LOG"),
+])
+def test_unmeasured_points_are_named_whole(case, count, message):
+    text = (CASES / f"{case}.txt").read_text()
+    with pytest.raises(char.CharacterizeError) as caught:
+        char.parse_points(text, POINTS[:count], "LOG")
+    assert str(caught.value) == message
+
+
+def test_measured_points_are_read_in_order():
+    text = (CASES / "sweep_two_unmeasured.txt").read_text()
+    found = char.parse_points(text.replace("point 1 nan", "point 1 4.1e-10") + "point 3 4.6e-10 1.2e-10 1.3e-14 "
+                              "2.1e-15 2.5e-10 1.2e-12 1.199\n", POINTS[:4], "LOG")
+    assert [point["delay"] for point in found] == [3.71e-10, 4.1e-10, 4.51e-10, 4.6e-10]
+
+
 def test_timed_out_run_writes_no_liberty(tmp_path):
     with pytest.raises(char.CharacterizeError, match="timed out"):
         characterize_case(tmp_path, "ideal_buffer", timeout=0.001)
