@@ -88,9 +88,9 @@ $(ROW_CELLS:%=build/verilog/%.v): build/verilog/%.v: build/lib/peak_damper_rows_
 $(RING_CELLS:%=build/verilog/%.v): build/verilog/%.v: build/lib/peak_damper_ring_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py peak_damper/paths.py
 	$(PYTHON) -m peak_damper.verilog --lib $< --cell $* --load $(PAD_VIEW_LOAD) --out $@
 
-build/datasheets/%.md: $(LIBS) build/lef/%.lef peak_damper/datasheet.py peak_damper/liberty.py peak_damper/sizes.py peak_damper/cells.py \
+build/datasheets/%.md: $(LIBS) build/lef/%.lef build/verilog/%.v peak_damper/datasheet.py peak_damper/liberty.py peak_damper/sizes.py peak_damper/cells.py \
 		peak_damper/kit.py peak_damper/verilog.py peak_damper/characterize.py peak_damper/paths.py signoff/peak_damper.limits.toml
-	$(PYTHON) -m peak_damper.datasheet --cell $* --lib-dir build/lib --lef-dir build/lef --out $@
+	$(PYTHON) -m peak_damper.datasheet --cell $* --lib-dir build/lib --lef-dir build/lef --verilog-dir build/verilog --out $@
 
 build/area.md: $(LEF) peak_damper/area.py peak_damper/kit.py signoff/peak_damper.limits.toml
 	$(PYTHON) -m peak_damper.area $(CELLS) --lef-dir build/lef --table $@
@@ -152,7 +152,8 @@ views: all
 	cp $(DATASHEETS) doc/datasheets/
 	cp build/area.md doc/area.md
 
-test:
+# The tests read every view in build/ and the kit cells of the monitor ring.
+test: all $(RING_KIT_CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m pytest -q
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
 

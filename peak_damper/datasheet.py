@@ -151,6 +151,17 @@ def grid_value(table, load, where):
     return slew, table.at(table.slews.index(slew), matches[0])
 
 
+def entry_value(table, entry, where):
+    """Value of a table at the Verilog view's entry of slew and load."""
+    slew, load = entry
+    rows = [index for index, value in enumerate(table.slews) if math.isclose(value, slew, rel_tol=1e-9)]
+    columns = [index for index, value in enumerate(table.loads) if math.isclose(value, load, rel_tol=1e-9)]
+    if not rows or not columns:
+        raise DatasheetError(f"{where}: {table.kind} has no entry at {slew:g} ns and {load:g} pF, where the "
+                             "Verilog view takes its delays")
+    return table.at(rows[0], columns[0])
+
+
 def switching_energy(library, power, kind, where):
     """Energy of an input pin's own edge, from a scalar table or the smallest slew of a table over slew."""
     try:
@@ -246,6 +257,7 @@ def read_corner(lib_dir, corner, entry):
         "mean_leakage": number(cell, "cell_leakage_power", where),
         "pins": {},
         "arcs": {},
+        "tables": {},
         "energy": {},
         "leakage": {},
         "switching": {},
@@ -283,15 +295,16 @@ def read_corner(lib_dir, corner, entry):
             if (related, pin.name, code) in result["arcs"]:
                 state = f" when {state_label(code, settings)}" if settings else ""
                 raise DatasheetError(f"{pin_where}: two timing groups from {related}{state}, which one table cannot show")
-            tables = {}
+            tables, whole = {}, {}
             for kind in TIMING_TABLES:
                 try:
-                    table = liberty.table(library, timing, kind)
+                    whole[kind] = liberty.table(library, timing, kind)
                 except liberty.LibertyError as error:
                     raise DatasheetError(str(error)) from None
-                tables[kind] = [grid_value(table, load, pin_where) for load in form.loads_pf]
+                tables[kind] = [grid_value(whole[kind], load, pin_where) for load in form.loads_pf]
                 slews.update(slew for slew, _ in tables[kind])
             result["arcs"][(related, pin.name, code)] = tables
+            result["tables"][(related, pin.name, code)] = (whole, pin_where)
         for power in pin.children("internal_power"):
             if pin.name in settings and "related_pin" not in power.attributes:
                 if pin.name in result["switching"]:
@@ -378,12 +391,22 @@ def cell_devices(cell_name, devices):
     return rows
 
 
-def gather(cell, lib_dir, lef_dir, limits=LIMITS, devices=None):
+def gather(cell, lib_dir, lef_dir, verilog_dir, limits=LIMITS, devices=None):
     """Figures of a cell, given by name or as a cells.Cell, from its library at every corner."""
     entry = cell_entry(cell)
     cell_name = entry.name
     corners = read_corners(limits)
     results = [read_corner(lib_dir, corner, entry) for corner in corners]
+
+    # Timing at the entry that the Verilog view states
+    view = Path(verilog_dir) / f"{cell_name}.v"
+    try:
+        view_entry = verilog.stated_entry(view)
+    except verilog.VerilogError as error:
+        raise DatasheetError(str(error)) from None
+    for result in results:
+        result["view"] = {key: {kind: entry_value(table, view_entry, where) for kind, table in whole.items()}
+                          for key, (whole, where) in result["tables"].items()}
     size = read_size(lef_dir, entry)
     first = results[0]
 
@@ -425,6 +448,7 @@ def gather(cell, lib_dir, lef_dir, limits=LIMITS, devices=None):
         "corners": corners,
         "results": results,
         "size": size,
+        "view": (view, view_entry),
         "supplies": [(name, supplies[name].direction.lower(), supplies[name].use.lower())
                      for name in (*powers(entry), entry.ground)],
         "devices": cell_devices(cell_name, sizes.DEVICES if devices is None else devices),
@@ -513,6 +537,19 @@ def bias_sentences(entry, biases):
     return [text, ""]
 
 
+def arc_rows(pairs, codes, settings, names, results, figure, kinds, places):
+    """Rows of one figure of every arc, code and corner, in ps or fJ."""
+    rows = []
+    for related, output in pairs:
+        for code in codes:
+            state = [code, f"`{state_label(code, settings)}`"] if settings else []
+            for name, result in zip(names, results):
+                values = result[figure][(related, output, code)]
+                rows.append([f"{related} to {output}", *state, name,
+                             *[fixed(values[kind], 1000, places) for kind in kinds]])
+    return rows
+
+
 def format_datasheet(data, sources):
     cell_name = data["cell"]
     entry = data["entry"]
@@ -594,24 +631,22 @@ def format_datasheet(data, sources):
                               "Fall delay (ps)", "Fall transition (ps)"], timing_rows)
         lines.append("")
 
+    view, (view_slew, view_load) = data["view"]
+    lines += [f"The Verilog view {view.name} takes its delays at an input transition of {view_slew:g} ns and a load "
+              f"of {view_load:g} pF, as its first line states. At that entry the timing is:", ""]
+    view_rows = arc_rows(pairs, codes, settings, names, results, "view", TIMING_TABLES, 1)
+    lines += table_lines(["Arc", *state_columns, "Corner", "Rise delay (ps)", "Rise transition (ps)",
+                          "Fall delay (ps)", "Fall transition (ps)"], view_rows)
+    lines.append("")
+
     lines += ["## Energy", ""]
-    if entry.rails:
-        lines += [f"The table gives Liberty's internal energy of one output edge, drawn from {listing(powers(entry))} "
-                  "together. It leaves out the energy that charges the load, which is the load times "
-                  f"{entry.output_supply} squared on a rise. It is therefore not the supply energy that a bench "
-                  "measures, and the two must not be compared. It is given at an input transition of "
-                  f"{first['slew']:g} ns and a load of {form.energy_load_pf:g} pF.", ""]
-    else:
-        lines += ["The internal energy of one output edge leaves out the energy that charges the load. It is given "
-                  f"at an input transition of {first['slew']:g} ns and a load of {form.energy_load_pf:g} pF.", ""]
-    energy_rows = []
-    for related, output in pairs:
-        for code in codes:
-            state = [code, f"`{state_label(code, settings)}`"] if settings else []
-            for name, result in zip(names, results):
-                energies = result["energy"][(related, output, code)]
-                energy_rows.append([f"{related} to {output}", *state, name,
-                                    *[fixed(energies[kind], 1000, 2) for kind in POWER_TABLES]])
+    drawn = f", drawn from {listing(powers(entry))} together" if entry.rails else f", drawn from {entry.power}"
+    lines += [f"The table gives Liberty's internal energy of one output edge{drawn}. It leaves out the energy that "
+              f"charges the load, which is the load times {entry.output_supply} squared on a rise. It is therefore "
+              "not the supply energy that a bench measures, such as the bench energies in the README, and the two "
+              f"must not be compared. It is given at an input transition of {first['slew']:g} ns and a load of "
+              f"{form.energy_load_pf:g} pF.", ""]
+    energy_rows = arc_rows(pairs, codes, settings, names, results, "energy", POWER_TABLES, 2)
     lines += table_lines(["Arc", *state_columns, "Corner", "Rise (fJ)", "Fall (fJ)"], energy_rows)
     lines.append("")
     if first["switching"]:
@@ -644,9 +679,9 @@ def limits_name(limits):
     return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else source_name(limits)
 
 
-def write_datasheet(cell, lib_dir, lef_dir, out, limits=LIMITS, devices=None):
-    data = gather(cell, lib_dir, lef_dir, limits, devices)
-    sources = (f"{source_name(lib_dir)}, {source_name(lef_dir)}, peak_damper/sizes.py "
+def write_datasheet(cell, lib_dir, lef_dir, verilog_dir, out, limits=LIMITS, devices=None):
+    data = gather(cell, lib_dir, lef_dir, verilog_dir, limits, devices)
+    sources = (f"{source_name(lib_dir)}, {source_name(lef_dir)}, {source_name(verilog_dir)}, peak_damper/sizes.py "
                f"and {limits_name(limits)}")
     text = format_datasheet(data, sources)
     out = Path(out)
@@ -661,11 +696,13 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--lib-dir", required=True)
     parser.add_argument("--lef-dir", required=True)
+    parser.add_argument("--verilog-dir", required=True)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:
-        write_datasheet(arguments.cell, arguments.lib_dir, arguments.lef_dir, arguments.out, arguments.limits)
+        write_datasheet(arguments.cell, arguments.lib_dir, arguments.lef_dir, arguments.verilog_dir, arguments.out,
+                        arguments.limits)
     except DatasheetError as error:
         sys.exit(f"peak_damper.datasheet: {error}")
 

@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from peak_damper import cells, datasheet, liberty
+from peak_damper import cells, datasheet, liberty, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -33,9 +34,17 @@ def library_path(folder, corner):
     return Path(folder) / f"peak_damper_rows_{corner}.lib"
 
 
+def write_view(library, cell_name, folder, load=None):
+    """Verilog view of a case cell, written beside the datasheet from the case's typical Liberty."""
+    views = Path(folder) / "verilog"
+    verilog.write_verilog(library, cell_name, views / f"{cell_name}.v", load=load)
+    return views
+
+
 def generate(folder=CASES, cell=ROW, out=None, tmp_path=None):
     out = out or tmp_path / f"{cell.name}.md"
-    return datasheet.write_datasheet(cell, folder, folder, out, devices=DEVICES)
+    views = write_view(library_path(CASES, TYPICAL), CELL, out.parent)
+    return datasheet.write_datasheet(cell, folder, folder, views, out, devices=DEVICES)
 
 
 def copy_cases(tmp_path):
@@ -96,11 +105,54 @@ def test_every_timing_cell_follows_the_fixture_formulas(tmp_path):
             }
 
 
+def view_rows(text):
+    """Rows of the table at the Verilog view's entry, keyed by corner."""
+    section = text.split("## Timing", 1)[1].split("## Energy", 1)[0]
+    rows = {}
+    for line in section.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if line.startswith("| ") and cells[0] == "A to Y":
+            rows[cells[1]] = [Decimal(cell) for cell in cells[2:]]
+    return rows
+
+
+def test_timing_at_the_view_entry(tmp_path):
+    text = generate(tmp_path=tmp_path)
+    # The middle of three slews is 0.2 ns, and 0.001 pF is the load nearest four times A's 0.00123 pF,
+    # which is entry [1][0] of the fixture.
+    assert "The Verilog view pd_dly_1.v takes its delays at an input transition of 0.2 ns and a load of 0.001 pF" in text
+    rows = view_rows(text)
+    assert sorted(rows) == sorted((TYPICAL, SLOW))
+    for corner, offset in ((TYPICAL, 0), (SLOW, 500)):
+        step = Decimal(100 + offset)
+        assert rows[corner] == [Decimal("100.1") + step, Decimal("50.2") + step, Decimal("200.3") + step,
+                                Decimal("60.4") + step]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (None, None, "cannot read the Verilog view"),
+    ("with delays at 0.2 ns input slew", "with delays at 0.2 ns slew", "first line does not state the slew and load"),
+    ("with delays at 0.2 ns input slew", "with delays at 0.21 ns input slew", "has no entry at 0.21 ns and 0.001 pF"),
+    ("and 0.001 pF load", "and 0.0012 pF load", "has no entry at 0.2 ns and 0.0012 pF"),
+])
+def test_view_entry_must_be_read(tmp_path, old, new, message):
+    views = write_view(library_path(CASES, TYPICAL), CELL, tmp_path)
+    view = views / f"{CELL}.v"
+    if old is None:
+        view.unlink()
+    else:
+        edit(view, old, new)
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(message)):
+        datasheet.write_datasheet(ROW, CASES, CASES, views, tmp_path / "out.md", devices=DEVICES)
+
+
 def test_other_figures(tmp_path):
     text = generate(tmp_path=tmp_path)
     assert "| A | input | signal | 1.23 | 1.17 |" in text
     assert "| VDD | inout | power |  |  |" in text
     assert "| A to Y | typ_1p20V_3p30V_25C | 10.10 | 20.10 |" in text
+    assert "internal energy of one output edge, drawn from VDD. It leaves out the energy that charges the load" in text
+    assert "It is therefore not the supply energy that a bench measures" in text
     assert "| A to Y | slow_1p08V_3p00V_125C | 60.10 | 70.10 |" in text
     # 210.25, 180.75, 905.35 and 744.65 pW round half up.
     assert "| `!A` | 210.3 | 905.4 |" in text
@@ -143,7 +195,7 @@ def test_missing_liberty_file(tmp_path):
 
 def test_missing_cell():
     with pytest.raises(datasheet.DatasheetError, match=f"peak_damper_rows_{TYPICAL}.lib: no cell pd_nocell_1"):
-        datasheet.gather(replace(ROW, name="pd_nocell_1"), CASES, CASES, devices=DEVICES)
+        datasheet.gather(replace(ROW, name="pd_nocell_1"), CASES, CASES, CASES, devices=DEVICES)
 
 
 @pytest.mark.parametrize("kind, group", [
@@ -230,12 +282,13 @@ def test_liberty_area_may_differ_by_its_sixth_digit(tmp_path, area, fails):
 
 def test_cell_without_devices(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no device of pd_dly_1"):
-        datasheet.write_datasheet(ROW, CASES, CASES, tmp_path / "out.md", devices={})
+        datasheet.write_datasheet(ROW, CASES, CASES, write_view(library_path(CASES, TYPICAL), CELL, tmp_path),
+                                  tmp_path / "out.md", devices={})
 
 
 def test_command_line_reports_errors(tmp_path):
     command = [sys.executable, "-m", "peak_damper.datasheet", "--cell", "pd_nocell_1", "--lib-dir", str(CASES),
-               "--lef-dir", str(CASES), "--out", "pd_nocell_1.md"]
+               "--lef-dir", str(CASES), "--verilog-dir", str(CASES), "--out", "pd_nocell_1.md"]
     result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True,
                             env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
@@ -244,16 +297,53 @@ def test_command_line_reports_errors(tmp_path):
     assert not (tmp_path / "pd_nocell_1.md").exists()
 
 
+def test_site_that_no_lef_defines_ends_in_the_modules_error(tmp_path):
+    folders = {}
+    for kind in ("lib", "lef", "verilog"):
+        folders[kind] = tmp_path / kind
+        shutil.copytree(ROOT / "views" / kind, folders[kind])
+    edit(folders["lef"] / "pe_sfdly_1.lef", "  SITE CoreSite ;", "  SITE nokit_site ;")
+    command = [sys.executable, "-m", "peak_damper.datasheet", "--cell", "pe_sfdly_1", "--lib-dir", str(folders["lib"]),
+               "--lef-dir", str(folders["lef"]), "--verilog-dir", str(folders["verilog"]), "--out", "pe_sfdly_1.md"]
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True,
+                            env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin",
+                                 "PDK_ROOT": os.environ.get("PDK_ROOT", "")})
+    assert result.returncode == 1
+    assert result.stderr.startswith("peak_damper.datasheet: "), result.stderr
+    assert "MACRO pe_sfdly_1 sits on SITE nokit_site, which neither the file nor" in result.stderr
+    assert "sg13g2_stdcell.lef defines" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "pe_sfdly_1.md").exists()
+
+
+def test_site_comes_from_the_kit_lef_when_the_file_has_none(tmp_path):
+    folder = copy_cases(tmp_path)
+    edit(folder / f"{CELL}.lef", "SITE CoreSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.48 BY 3.78 ;\nEND CoreSite\n", "")
+    text = generate(folder, tmp_path=tmp_path)
+    assert "4 sites of CoreSite wide and one row high, 1.92 um by 3.78 um." in text
+
+
+def test_site_with_an_unreadable_kit_lef(tmp_path, monkeypatch):
+    folder = copy_cases(tmp_path)
+    edit(folder / f"{CELL}.lef", "  SITE CoreSite ;", "  SITE nokit_site ;")
+    form = replace(datasheet.LIBRARIES["rows"], site_lef=lambda: Path("/nonexistent/nokit/sg13g2_stdcell.lef"))
+    monkeypatch.setitem(datasheet.LIBRARIES, "rows", form)
+    with pytest.raises(datasheet.DatasheetError, match="sits on SITE nokit_site, which the file does not define, "
+                                                       "and the kit's LEF cannot be read: .*nokit"):
+        generate(folder, tmp_path=tmp_path)
+
+
+# Committed copy
 # Committed copy
 
 def test_committed_datasheet_matches_the_build(tmp_path):
     inputs = [ROOT / "build" / "lib" / f"peak_damper_rows_{corner}.lib" for corner in (TYPICAL, SLOW)]
-    inputs.append(ROOT / "build" / "lef" / "pe_sfdly_1.lef")
+    inputs += [ROOT / "build" / "lef" / "pe_sfdly_1.lef", ROOT / "build" / "verilog" / "pe_sfdly_1.v"]
     missing = [str(path.relative_to(ROOT)) for path in inputs if not path.is_file()]
     assert not missing, f"run make first: {', '.join(missing)} not built"
     out = tmp_path / "pe_sfdly_1.md"
     command = [sys.executable, "-m", "peak_damper.datasheet", "--cell", "pe_sfdly_1", "--lib-dir", "build/lib",
-               "--lef-dir", "build/lef", "--out", str(out)]
+               "--lef-dir", "build/lef", "--verilog-dir", "build/verilog", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert out.read_bytes() == (ROOT / "doc" / "datasheets" / "pe_sfdly_1.md").read_bytes()
@@ -269,7 +359,8 @@ STATES = ("!S0 & !S1", "S0 & !S1", "!S0 & S1", "S0 & S1")
 
 
 def generate_select(tmp_path, folder=SELECT):
-    return datasheet.write_datasheet(SELECT_ROW, folder, folder, tmp_path / f"{SELECT_CELL}.md",
+    views = write_view(library_path(SELECT, TYPICAL), SELECT_CELL, tmp_path)
+    return datasheet.write_datasheet(SELECT_ROW, folder, folder, views, tmp_path / f"{SELECT_CELL}.md",
                                      devices=SELECT_DEVICES)
 
 
@@ -293,7 +384,8 @@ def test_setting_pins_are_listed(tmp_path):
 
 
 def test_timing_has_a_row_per_code(tmp_path):
-    rows = select_rows(generate_select(tmp_path), "Timing", 4)
+    rows = {key: value for key, value in select_rows(generate_select(tmp_path), "Timing", 4).items()
+            if key[0] != "A to Y"}
     loads = (0.001, 0.0234, 0.108)
     assert len(rows) == 4 * 2 * len(loads)
     for corner, offset in ((TYPICAL, 0), (SLOW, 500)):
@@ -303,6 +395,19 @@ def test_timing_has_a_row_per_code(tmp_path):
                 step = Decimal(10 * index + offset)
                 assert shown == [Decimal("500.1") + 400 * code + step, Decimal("50.2") + code + step,
                                  Decimal("100.3") + code + step, Decimal("60.4") + code + step]
+
+
+def test_view_entry_has_a_row_per_code(tmp_path):
+    text = generate_select(tmp_path)
+    # One slew, and 0.001 pF is the load nearest four times A's 0.0015 pF
+    assert "takes its delays at an input transition of 0.02 ns and a load of 0.001 pF" in text
+    rows = {key: value for key, value in select_rows(text, "Timing", 4).items() if key[0] == "A to Y"}
+    assert len(rows) == 4 * 2
+    for corner, offset in ((TYPICAL, 0), (SLOW, 500)):
+        for code, state in enumerate(STATES):
+            shown = [Decimal(cell) for cell in rows[("A to Y", str(code), f"`{state}`", corner)]]
+            assert shown == [Decimal("500.1") + 400 * code + offset, Decimal("50.2") + code + offset,
+                             Decimal("100.3") + code + offset, Decimal("60.4") + code + offset]
 
 
 def test_energy_and_leakage_per_state(tmp_path):
@@ -355,7 +460,8 @@ def test_garbled_state_fails(tmp_path, old, new, message):
 
 def test_committed_datasheet_matches_the_committed_views(tmp_path):
     out = tmp_path / "pe_sfdly_1.md"
-    datasheet.write_datasheet("pe_sfdly_1", ROOT / "views" / "lib", ROOT / "views" / "lef", out)
+    datasheet.write_datasheet("pe_sfdly_1", ROOT / "views" / "lib", ROOT / "views" / "lef", ROOT / "views" / "verilog",
+                              out)
     committed = (ROOT / "doc" / "datasheets" / "pe_sfdly_1.md").read_text()
     assert out.read_text().split("\n", 1)[1] == committed.split("\n", 1)[1]
 
@@ -381,7 +487,8 @@ def ring_path(folder, corner):
 
 
 def generate_pad(tmp_path, folder=PAD_CASES, entry=PAD, limits=datasheet.LIMITS):
-    return datasheet.write_datasheet(entry, folder, folder, tmp_path / f"{entry.name}.md", limits=limits,
+    views = write_view(ring_path(PAD_CASES, TYPICAL), PAD.name, tmp_path, load=5.0)
+    return datasheet.write_datasheet(entry, folder, folder, views, tmp_path / f"{entry.name}.md", limits=limits,
                                      devices=PAD_DEVICES)
 
 
@@ -413,6 +520,23 @@ def test_pad_figure_is_its_liberty_entry(tmp_path):
     # 3.46385 ns reads 3463.9 ps, rounded half up.
     assert rows[(TYPICAL, 5.0)]["rise"] == Decimal("3461.8")
     assert rows[(SLOW, 5.0)]["rise"] == Decimal("3463.9")
+
+
+def test_pad_view_entry_is_its_liberty_entry(tmp_path):
+    text = generate_pad(tmp_path)
+    # The cases have two slews, so the middle one is the second.
+    assert "takes its delays at an input transition of 0.3294 ns and a load of 5 pF" in text
+    section = text.split("## Timing", 1)[1].split("## Energy", 1)[0]
+    shown = {cells[1]: cells[2:] for cells in ([cell.strip() for cell in line.strip("|").split("|")]
+                                                for line in section.splitlines() if line.startswith("| A to PAD"))}
+    for corner in (TYPICAL, SLOW):
+        library = liberty.read_liberty(ring_path(PAD_CASES, corner))
+        timing = liberty.pin(liberty.cell(library, "ideal_pad"), "PAD").children("timing")[0]
+        expected = []
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            table = liberty.table(library, timing, kind)
+            expected.append(datasheet.fixed(table.at(table.slews.index(0.3294), table.loads.index(5.0)), 1000, 1))
+        assert shown[corner] == expected
 
 
 def test_pad_shows_the_ring_loads(tmp_path):
@@ -453,7 +577,7 @@ def test_pe_iopad_ws_bias_in_words():
 
 def test_cell_table_picks_the_ring_library():
     with pytest.raises(datasheet.DatasheetError, match=f"peak_damper_ring_{TYPICAL}.lib: no such Liberty file"):
-        datasheet.gather("pe_iopad_ws", CASES, CASES)
+        datasheet.gather("pe_iopad_ws", CASES, CASES, CASES)
 
 
 def test_missing_ring_liberty(tmp_path):

@@ -72,7 +72,7 @@ def test_garbled_liberty_fails():
 def test_view_entry_follows_the_generator(tmp_path):
     out = tmp_path / "pd_buf_1.v"
     verilog.write_verilog(BUFFER, "pd_buf_1", out)
-    assert monitor.view_entry(out) == (0.08, 0.006)
+    assert monitor.view_entry(out) == (0.4, 0.006)
 
 
 def test_built_view_entry_is_on_the_liberty_grid():

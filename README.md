@@ -15,7 +15,17 @@ peak-damper is a cell library for IHP SG13G2 that carries a data bit off chip. A
 | pe_vbgen, pe_clamp, pe_railfill, pe_ioslice_4 | pad ring | bias, rail clamp, rail fill, four-pad slice | not built |
 | pe_port4 | block | four-bit output port | first version routed |
 
+The specification's next release adds the cells below. Each of them and each figure that it brings has a row in `signoff/pending` (keys `cell:` and `next:`), so that the list is empty only when the whole specification is met.
+
+| cell | placed in | function |
+|---|---|---|
+| pe_inpad_psf, pe_inpad_nsf | pad ring | 3.3 V input pads whose path to the core passes a positive or negative spike filter |
+| pe_psf450_1 to pe_psf1800_1, pe_nsf450_1 to pe_nsf1800_1 | core row | spike filters with one setting (450, 900, 1350 or 1800 ps) fixed by metal links, as the fuse-based filters of the spike-filter paper (section 2.2) |
+| pe_iopad_bidir | pad ring | bidirectional pad, whose Liberty gives the PAD capacitance with the driver off |
+
 Everything that is not built or not met yet is a row of `signoff/pending`, which CI prints.
+
+Each Verilog view takes its specify delays from one entry of the typical Liberty, at the middle input transition of the table (0.3294 ns). A row cell's load is the entry nearest four times the capacitance of its input (0.001 pF for pe_sfdly_1, 0.0648 pF for pe_psf_4), and a pad's load is the 5 pF of the pad bench. The first two lines of each view state the entry and why, and each datasheet gives the timing at that entry beside the table at the smallest transition.
 
 ### pe_sfdly_1
 
@@ -88,7 +98,7 @@ Three stages give a ring that the divider follows at the slow corner with a wide
 | the flip-flop's minimum pulse width, high and low | 0.144 and 0.163 ns | 0.239 and 0.273 ns |
 | least margin over the flip-flop's limits | 7.8 | 7.6 |
 
-`make monitor` simulates the routed netlist in Icarus Verilog with our Verilog views and compares mon_out's period with a hand calculation from the typical Liberty at the view's stated entry. It gave 47.664 ns against 47.625 ns. The view's delays are taken at 0.0234 pF, far above the ring's real load, so this period is longer than the ngspice one and checks the netlist and the division, not the speed.
+`make monitor` simulates the routed netlist in Icarus Verilog with our Verilog views and compares mon_out's period with a hand calculation from the typical Liberty at the view's stated entry. It gave 46.800 ns against 46.810 ns. The view's delays are taken at the middle slew of the table, 0.3294 ns, which is far slower than the ring's own edges, so this period is longer than the ngspice one and checks the netlist and the division, not the speed.
 
 ## Tools
 
@@ -116,13 +126,15 @@ The project uses these tools as installed on the machine. Every tool that the li
 ```
 make          # every view of every cell into build/
 make views    # copy the views that we commit into views/ and doc/
-make test     # the Python tests, then signoff run signoff/peak_damper.toml
+make test     # builds what it tests, then the Python tests and signoff run signoff/peak_damper.toml
 make block    # place and route pe_port4 into build/pe_port4
 make monitor  # the delay monitor of the routed netlist in Icarus Verilog
 make ring     # the monitor ring in ngspice at both corners
 make misses   # the filter_spikes misses that the last sign-off run wrote
 make kit-filter  # the filter_spikes bench on the kit composite of pe_psf_4
 ```
+
+`make` and `make test` work in either order, because the tests depend on every view. Each KLayout run of a layout script gets its own temporary folder under build/tmp, because the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and deletes it after loading, so two runs that start together under `make -j` could take the file from each other.
 
 The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specification's and are never edited. CI runs `.ci/run`, which installs what the project needs and calls `make test` after the build.
 
