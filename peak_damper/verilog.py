@@ -121,9 +121,9 @@ def describe(lib_path, cell_name, slew_index=None, load_index=None, load=None):
                 raise VerilogError(f"{where}: pin {output.name} has no timing from {source} when {liberty.when_of(state)}")
             chosen.append((state, found[key]))
 
-    fanout = None
+    capacitance = None
     if load is None and load_index is None:
-        fanout = input_capacitance(pins[source], where)
+        capacitance = input_capacitance(pins[source], where)
 
     paths, point = [], None
     for state, timing in chosen:
@@ -137,8 +137,8 @@ def describe(lib_path, cell_name, slew_index=None, load_index=None, load=None):
             if not matches:
                 raise VerilogError(f"{where}: cell_rise has no column at {load!r} pF (loads: {', '.join(map(repr, rise.loads))})")
             load_index = matches[0]
-        elif fanout is not None:
-            load_index = nearest(rise.loads, FANOUT * fanout)
+        elif capacitance is not None:
+            load_index = nearest(rise.loads, FANOUT * capacitance)
         if slew_index is None:
             slew_index = len(rise.slews) // 2
         for table in (rise, fall):
@@ -161,7 +161,7 @@ def describe(lib_path, cell_name, slew_index=None, load_index=None, load=None):
         "output": output.name,
         "slew": point[0],
         "load": point[1],
-        "input_capacitance": fanout,
+        "input_capacitance": capacitance,
         "paths": paths,
         "rise": paths[0][1],
         "fall": paths[0][2],

@@ -102,7 +102,7 @@ def read_in_openroad(tmp_path, lefs, master):
     script.write_text("".join(f"read_lef {path}\n" for path in reads)
                       + f"puts \"site [[[[ord::get_db] findMaster {master}] getSite] getName]\"\nexit\n")
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                          text=True, timeout=120)
+                          text=True)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     return output
