@@ -105,13 +105,13 @@ def test_every_timing_cell_follows_the_fixture_formulas(tmp_path):
             }
 
 
-def view_rows(text):
+def view_rows(text, arc="A to Y"):
     """Rows of the table at the Verilog view's entry, keyed by corner."""
     section = text.split("## Timing", 1)[1].split("## Energy", 1)[0]
     rows = {}
     for line in section.splitlines():
         cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if line.startswith("| ") and cells[0] == "A to Y":
+        if line.startswith("| ") and cells[0] == arc:
             rows[cells[1]] = [Decimal(cell) for cell in cells[2:]]
     return rows
 
@@ -526,16 +526,14 @@ def test_pad_view_entry_is_its_liberty_entry(tmp_path):
     text = generate_pad(tmp_path)
     # The cases have two slews, so the middle one is the second.
     assert "takes its delays at an input transition of 0.3294 ns and a load of 5 pF" in text
-    section = text.split("## Timing", 1)[1].split("## Energy", 1)[0]
-    shown = {cells[1]: cells[2:] for cells in ([cell.strip() for cell in line.strip("|").split("|")]
-                                                for line in section.splitlines() if line.startswith("| A to PAD"))}
+    shown = view_rows(text, "A to PAD")
     for corner in (TYPICAL, SLOW):
         library = liberty.read_liberty(ring_path(PAD_CASES, corner))
         timing = liberty.pin(liberty.cell(library, "ideal_pad"), "PAD").children("timing")[0]
         expected = []
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             table = liberty.table(library, timing, kind)
-            expected.append(datasheet.fixed(table.at(table.slews.index(0.3294), table.loads.index(5.0)), 1000, 1))
+            expected.append(Decimal(datasheet.fixed(table.at(table.slews.index(0.3294), table.loads.index(5.0)), 1000, 1)))
         assert shown[corner] == expected
 
 

@@ -48,6 +48,15 @@ endmodule
 """
 
 
+def edited(source, folder, old, new):
+    """A copy of a Liberty case with one edit, which must find its text exactly once."""
+    text = source.read_text()
+    assert text.count(old) == 1, f"{old!r} is in {source.name} {text.count(old)} times"
+    path = Path(folder) / f"edited_{source.name}"
+    path.write_text(text.replace(old, new))
+    return path
+
+
 @pytest.fixture
 def buffer_view(tmp_path):
     out = tmp_path / "pd_buf_1.v"
@@ -106,11 +115,8 @@ def test_a_tie_takes_the_smaller_load():
     ("capacitance : 0.0015;", "capacitance : nan;", "capacitance 'nan' of pin A is not a positive number"),
 ])
 def test_input_capacitance_must_be_read(tmp_path, old, new, message):
-    text = BUFFER.read_text()
-    assert text.count(old) == 1
-    (tmp_path / "buffer.lib").write_text(text.replace(old, new))
     with pytest.raises(verilog.VerilogError, match=re.escape(message)):
-        verilog.describe(tmp_path / "buffer.lib", "pd_buf_1")
+        verilog.describe(edited(BUFFER, tmp_path, old, new), "pd_buf_1")
 
 
 def test_given_load_needs_no_capacitance(tmp_path):
@@ -411,11 +417,8 @@ def test_missing_state_is_reported(tmp_path):
     ("sdf_cond : \"S0 == 1'b1 && S1 == 1'b1\";", "sdf_cond : \"S0 == 1'b1 && S1 == 1'b0\";", "is not the when of its arc"),
 ])
 def test_garbled_state_is_reported(tmp_path, old, new, message):
-    text = SELECT.read_text()
-    assert text.count(old) == 1
-    (tmp_path / "garbled.lib").write_text(text.replace(old, new))
     with pytest.raises(verilog.VerilogError, match=re.escape(message)):
-        verilog.describe(tmp_path / "garbled.lib", "pd_psf_1")
+        verilog.describe(edited(SELECT, tmp_path, old, new), "pd_psf_1")
 
 
 def test_committed_view_matches_the_committed_liberty(tmp_path):
