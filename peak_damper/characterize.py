@@ -44,6 +44,11 @@ LEAD_NS = 0.1
 STEPS = 200
 SETTLED_SHARE = 0.02
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+# Every analysis of a run stops at this many time points, and the run then
+# fails. A grid point of pe_psf_4 takes about 720 and one of the pad about
+# 600, so a run that reaches the limit has lost its way.
+TIME_POINTS = 20000
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 EDGES = ("rise", "fall")
@@ -438,26 +443,46 @@ def toggle_deck(entry, netlist, corner, models, toggle, slew):
 
 # Runs
 
-def run_ngspice(folder, deck_text, spiceinit, timeout):
+def bounded(deck_text, time_points):
+    """The deck with a breakpoint that stops each of its analyses at time_points."""
+    if not isinstance(time_points, int) or time_points < 1:
+        raise CharacterizeError(f"a run needs a limit of at least one time point, not {time_points!r}")
+    lines = deck_text.splitlines()
+    controls = [at for at, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(controls) != 1:
+        raise CharacterizeError(f"a deck needs exactly one .control block, and this one has {len(controls)}")
+    lines.insert(controls[0] + 1, f"stop after {time_points}")
+    return "\n".join(lines) + "\n"
+
+
+def stopped_at_limit(text):
+    """The limit that stopped an analysis, from ngspice's log, or None."""
+    found = re.search(r"condition met: stop\s+after\s+(\d+)", text)
+    return int(found[1]) if found else None
+
+
+def run_ngspice(folder, deck_text, spiceinit, time_points=TIME_POINTS):
+    """Run one deck in a fresh folder; each analysis may take at most time_points points."""
+    text = bounded(deck_text, time_points)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck_text)
+    (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(spiceinit)
     log = folder / "ngspice.log"
     environment = os.environ | {"OMP_NUM_THREADS": "1", "PDK": KIT, "SPICE_USERINIT_DIR": str(folder.resolve())}
     try:
         with log.open("w") as stream:
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                  stdout=stream, stderr=subprocess.STDOUT, timeout=timeout)
+                                  stdout=stream, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise CharacterizeError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CharacterizeError(f"ngspice timed out after {timeout:g} s; see {log}") from None
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise CharacterizeError(f"ngspice failed with exit code {done.returncode}{first_error(text)}; see {log}")
+    if stopped_at_limit(text) is not None:
+        raise CharacterizeError(f"ngspice stopped an analysis at its limit of {time_points} points; see {log}")
     return text, log
 
 
@@ -489,15 +514,14 @@ def parse_points(text, points, log, fields=FIELDS):
     return [found[at] for at in range(len(points))]
 
 
-def sweep(entry, netlist, corner, arc, points, folder, models=None, timeout=None):
+def sweep(entry, netlist, corner, arc, points, folder, models=None, time_points=TIME_POINTS):
     """Points of one arc, each (slew ns, load pF), from one ngspice run."""
     check_cell(entry)
     check_arc(entry, arc)
     check_netlist(entry, netlist)
     check_grid(sorted({slew for slew, _ in points}), sorted({load for _, load in points}), entry.library)
     models = models or kit_models(corner)
-    timeout = timeout or 60 + 10 * len(points)
-    text, log = run_ngspice(folder, deck(entry, netlist, corner, models, arc, points), models.spiceinit, timeout)
+    text, log = run_ngspice(folder, deck(entry, netlist, corner, models, arc, points), models.spiceinit, time_points)
     vdd, high, results = corner.vdd, swing(entry, corner), []
     levels = supply_levels(entry, corner)
     for (slew, load), found in zip(points, parse_points(text, points, log, FIELDS + extra_fields(entry))):
@@ -519,7 +543,7 @@ def sweep(entry, netlist, corner, arc, points, folder, models=None, timeout=None
     return results
 
 
-def toggle(entry, netlist, corner, side, slew, folder, models=None, timeout=None):
+def toggle(entry, netlist, corner, side, slew, folder, models=None, time_points=TIME_POINTS):
     """{edge: Switching} of one side input, from one ngspice run at one slew and no load."""
     check_cell(entry)
     if side.input not in entry.sides:
@@ -529,8 +553,7 @@ def toggle(entry, netlist, corner, side, slew, folder, models=None, timeout=None
     check_netlist(entry, netlist)
     check_grid([slew], [LOADS_PF[0]])
     models = models or kit_models(corner)
-    timeout = timeout or 60 + 10 * len(EDGES)
-    text, log = run_ngspice(folder, toggle_deck(entry, netlist, corner, models, side, slew), models.spiceinit, timeout)
+    text, log = run_ngspice(folder, toggle_deck(entry, netlist, corner, models, side, slew), models.spiceinit, time_points)
     vdd, results = corner.vdd, {}
     end = window_ns(entry, slew, 0.0) * 1e-9 * (1 - 1e-6)
     for edge, found in zip(EDGES, parse_points(text, [(slew, 0.0)] * len(EDGES), log, TOGGLE_FIELDS)):
@@ -549,15 +572,16 @@ class Task:
     points: list
     folder: Path
     models: Models
-    timeout: float = None
+    time_points: int = TIME_POINTS
     seconds: float = 0.0
 
     def run(self):
         started = time.perf_counter()
         try:
             if isinstance(self.arc, Toggle):
-                return toggle(self.entry, self.netlist, self.corner, self.arc, self.points[0][0], self.folder, self.models, self.timeout)
-            return sweep(self.entry, self.netlist, self.corner, self.arc, self.points, self.folder, self.models, self.timeout)
+                return toggle(self.entry, self.netlist, self.corner, self.arc, self.points[0][0], self.folder, self.models,
+                              self.time_points)
+            return sweep(self.entry, self.netlist, self.corner, self.arc, self.points, self.folder, self.models, self.time_points)
         finally:
             self.seconds = time.perf_counter() - started
 
@@ -572,6 +596,9 @@ def run_tasks(tasks, jobs):
             done, pending = wait(pending, return_when=FIRST_EXCEPTION)
             for future in done:
                 task = futures[future]
+                # A task cancelled after the first failure has nothing to say.
+                if future.cancelled():
+                    continue
                 try:
                     results[task] = future.result()
                 except CharacterizeError as error:
@@ -791,7 +818,7 @@ def library_name(corner, library="rows"):
 # Whole libraries
 
 def characterize(cell_netlists, out, corners=None, jobs=None, work=WORK, limits=LIMITS, slews=None, loads=None,
-                 models=None, areas=None, timeout=None, log=None):
+                 models=None, areas=None, time_points=TIME_POINTS, log=None):
     """Write one Liberty per library and corner for the cells given as (name or Cell, netlist) pairs.
 
     Returns {corner name: path} for one library, else {(library, corner name): path}. corners holds Corner
@@ -833,11 +860,12 @@ def characterize(cell_netlists, out, corners=None, jobs=None, work=WORK, limits=
             points = [(slew, load) for slew in slew_index for load in load_index]
             for arc in arcs_of(entry):
                 folder = Path(work) / corner.name / entry.name / arc.name
-                tasks.append(Task(entry, netlist, corner, arc, points, folder, corner_models, timeout))
+                tasks.append(Task(entry, netlist, corner, arc, points, folder, corner_models, time_points))
             for pin in entry.sides:
                 side = Toggle(pin)
                 folder = Path(work) / corner.name / entry.name / side.name
-                tasks.append(Task(entry, netlist, corner, side, [(slew_index[0], load_index[0])], folder, corner_models, timeout))
+                tasks.append(Task(entry, netlist, corner, side, [(slew_index[0], load_index[0])], folder, corner_models,
+                                  time_points))
     results = run_tasks(tasks, jobs or os.cpu_count() or 1)
 
     out, written = Path(out), {}
@@ -893,18 +921,21 @@ def main(argv=None):
     parser.add_argument("--corner", action="extend", nargs="+", default=[], help="corners of the limits file (default: all)")
     parser.add_argument("--limits", default=str(LIMITS), help="TOML file with the [[corner]] tables")
     parser.add_argument("--work", default=str(WORK), help="folder of the ngspice runs")
-    parser.add_argument("--timeout", type=float, help="seconds allowed for one ngspice run (default: 60 plus 10 per grid point)")
+    parser.add_argument("--time-points", type=int, default=TIME_POINTS,
+                        help=f"time points allowed for each transient of a run (default: {TIME_POINTS})")
     arguments = parser.parse_args(argv)
     if arguments.netlist and len(arguments.netlist) != len(arguments.cell):
         parser.error(f"{len(arguments.cell)} --cell and {len(arguments.netlist)} --netlist: give one netlist for each cell, or none")
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
+    if arguments.time_points < 1:
+        parser.error("--time-points must be at least 1")
     try:
         netlists = arguments.netlist or [lookup(name).netlist_path() for name in arguments.cell]
         started = time.perf_counter()
         corners = pick_corners(arguments.corner, arguments.limits)
         characterize(list(zip(arguments.cell, netlists)), arguments.out, corners, arguments.jobs, arguments.work,
-                     arguments.limits, timeout=arguments.timeout, log=print)
+                     arguments.limits, time_points=arguments.time_points, log=print)
     except CharacterizeError as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1

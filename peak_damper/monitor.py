@@ -32,10 +32,10 @@ RISING_EDGES = 8
 LIMIT_PERIODS = 4 * RISING_EDGES
 RING_EDGES = 10000
 SETTLE = 10.0
-TIMEOUT = 300
 
 EDGE = re.compile(r"mon_out (\S+) at (\S+)")
 WINDOW = re.compile(r"window (start|end) at (\S+)")
+LIMIT = re.compile(r"ring edge limit (\d+) at (\S+)")
 
 BENCH = """`timescale 1ns/1ps
 module monitor_bench;
@@ -71,7 +71,10 @@ module monitor_bench;
 	// keeps the name mon_delay_1, as keep.tcl holds every mon_* instance.
 	always @(dut.mon_delay_1.A) begin
 		ring_edges = ring_edges + 1;
-		if (ring_edges == {ring_edges}) close_window;
+		if (ring_edges == {ring_edges}) begin
+			$fdisplay(log, "ring edge limit %0d at %0.3f", ring_edges, $realtime);
+			close_window;
+		end
 	end
 
 	// The ring starts from the NAND's output held high, since a ring enabled at X stays X.
@@ -183,9 +186,9 @@ def simulate(netlist, view, folder, limit, enable=True, hold_low_after=None, oth
     ]
     for name, command in steps:
         try:
-            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MonitorError(f"{name} ran longer than {TIMEOUT} s in {folder}") from None
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise MonitorError(f"{name} did not start: {error}") from None
         (folder / f"{name}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise MonitorError(f"{name} failed with code {result.returncode}, see {folder / f'{name}.log'}")
@@ -204,6 +207,10 @@ def read_period(edges_path, skip=SKIP, minimum=MINIMUM):
     for number, line in enumerate(lines, 1):
         where = f"{edges_path}:{number}"
         edge, mark = EDGE.fullmatch(line.strip()), WINDOW.fullmatch(line.strip())
+        limit = LIMIT.fullmatch(line.strip())
+        if limit:
+            raise MonitorError(f"{where}: the bench stopped at its limit of {limit.group(1)} ring edges, "
+                               f"at {limit.group(2)} ns")
         if not edge and not mark:
             raise MonitorError(f"{where}: not an edge or window line: {line!r}")
         try:

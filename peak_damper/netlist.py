@@ -86,7 +86,7 @@ def export(cell, out_dir, table=None):
             "--tcl", f"set undo_type memory; source {array}; set lvs_netlist 1",
             "-o", work, "-N", f"{cell}.cdl", str(XSCHEM_DIR / f"{cell}.sch"),
         ]
-        result = subprocess.run(command, cwd=XSCHEM_DIR, capture_output=True, text=True, timeout=120,
+        result = subprocess.run(command, cwd=XSCHEM_DIR, capture_output=True, text=True, stdin=subprocess.DEVNULL,
                                 env={**os.environ, "HOME": str(home)})
         raw = Path(work) / f"{cell}.cdl"
         if result.returncode != 0 or not raw.exists():

@@ -28,7 +28,9 @@ STEP_V = 0.01
 # wrdata keeps nine digits, so a row this close to a point is taken as the point.
 SNAP_V = 1e-6
 
-TIMEOUT = 300
+# Each sweep takes at most 331 points, so a run that reaches this limit has
+# gone wrong.
+POINTS = 2000
 DONE = "pad_dc done"
 
 
@@ -194,7 +196,7 @@ def simulate(cell, netlist, setup, sweeps, work):
         (work / table_name(sweep.half)).unlink(missing_ok=True)
 
     ports = pad_ports(netlist, cell)
-    text, log = char.run_ngspice(work / "ngspice", deck(cell, ports, netlist, setup, sweeps), setup.spiceinit, TIMEOUT)
+    text, log = char.run_ngspice(work / "ngspice", deck(cell, ports, netlist, setup, sweeps), setup.spiceinit, POINTS)
     error = char.first_error(text)
     if not re.search(rf"^{DONE}$", text, re.M):
         raise PadError(f"ngspice stopped before the end{error}; see {log}")

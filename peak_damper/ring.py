@@ -46,7 +46,6 @@ RESET_NS = 1.0
 ENABLE_NS = 2.0
 RAMP_NS = 0.05
 WINDOW_PERIODS = 5 * DIVISION + 4
-TIMEOUT = 1800
 WAVES = "waves.txt"
 HEADER = ["time", "v(ring_0)", "v(mon_out)"]
 
@@ -55,6 +54,9 @@ HEADER = ["time", "v(ring_0)", "v(mon_out)"]
 # the ring period within 0.1 % of a run at 5 ps and reltol=1e-4.
 OPTIONS = "klu reltol=1e-3"
 STEPS_PER_PERIOD = 200
+
+# The run fails where it takes ten times the step ceiling's points.
+TIME_POINTS_PER_PERIOD = 10 * STEPS_PER_PERIOD
 
 # Ring periods left out of the mean after the enable
 SKIP_RING = 2
@@ -412,7 +414,8 @@ def check(corner, work=WORK, lib_dir=LIB_DIR, netlists=NETLISTS, stages=STAGES, 
 
     started = time.perf_counter()
     text = deck(corner, models, paths, ENABLE_NS + periods * hand.period, hand.period / STEPS_PER_PERIOD, stages, enable)
-    log_text, log = char.run_ngspice(folder, text, models.spiceinit, TIMEOUT)
+    limit = math.ceil(TIME_POINTS_PER_PERIOD * (ENABLE_NS / hand.period + periods))
+    log_text, log = char.run_ngspice(folder, text, models.spiceinit, limit)
     report["ngspice_seconds"] = round(time.perf_counter() - started, 1)
     if "ring done" not in log_text:
         raise RingError(f"ngspice stopped before writing the waves{char.first_error(log_text)}; see {log}")

@@ -1,6 +1,7 @@
 """Spike bench of the filters: spikes removed, pulses passed, and the threshold at each code."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -48,7 +49,10 @@ SEARCH_SHARES = (0.25, 4.0)
 HALVINGS = 12
 
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
-TIMEOUT = 600
+
+# A run steps at most 2 ps, so the longest search pulse takes about 4,300
+# time points, and a run that reaches this limit fails.
+TIME_POINTS = 20000
 
 
 class SpikeError(RuntimeError):
@@ -207,7 +211,7 @@ class Bench:
     def peak(self, code, width_ps, name):
         text, log = char.run_ngspice(self.work / f"code{code}" / name,
                                      deck(self.cell, self.header, self.netlists, self.vdd, code, width_ps, self.load),
-                                     self.spiceinit, TIMEOUT)
+                                     self.spiceinit, TIME_POINTS)
         self.runs += 1
         return parse(text, log)
 
@@ -286,6 +290,43 @@ def report(prefix, corner, vdd, result):
     return figures, misses
 
 
+def write_record(path, bench, corner, result):
+    """Every run's figures and what they were simulated with, for the tests to read after sign-off."""
+    record = {
+        "cell": bench.cell,
+        "corner": corner,
+        "vdd": bench.vdd,
+        "load": bench.load,
+        "header": bench.header,
+        "netlists": [str(Path(netlist).resolve()) for netlist in bench.netlists],
+        "thresholds_ps": {str(code): value for code, value in sorted(result.thresholds.items())},
+        "overlaps_ps": {str(code): value for code, value in sorted(result.overlaps.items())},
+        "cases": [{"code": case.code, "kind": case.kind, "width_ps": case.width_ps, "volts": peak.volts,
+                   "overlap_ps": peak.overlap_ps, "charge_fc": peak.charge_fc}
+                  for case, peak in sorted(result.peaks.items(), key=lambda item: (item[0].code, item[0].kind))],
+        "runs": bench.runs,
+    }
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+
+
+def read_record(path, work):
+    """(corner name, Bench, Result) of a record, with the bench's further runs going to work."""
+    try:
+        record = json.loads(Path(path).read_text())
+        corner = char.pick_corners([record["corner"]])[0]
+        bench = Bench(record["cell"], record["header"], [Path(name) for name in record["netlists"]], record["vdd"],
+                      char.kit_models(corner).spiceinit, Path(work), record["load"], record["runs"])
+        peaks = {Case(case["code"], case["kind"], case["width_ps"]): Peak(case["volts"], case["overlap_ps"], case["charge_fc"])
+                 for case in record["cases"]}
+        result = Result(peaks, {int(code): value for code, value in record["thresholds_ps"].items()},
+                        {int(code): value for code, value in record["overlaps_ps"].items()})
+        return record["corner"], bench, result
+    except (OSError, ValueError, KeyError, TypeError, char.CharacterizeError) as error:
+        raise SpikeError(f"{path}: not a filter_spikes record ({error})") from None
+
+
 def write_misses(path, corner, cell, misses):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -306,6 +347,7 @@ def main(argv=None):
                         help="netlist to include, repeatable (default: SIGNOFF_NETLIST, else build/extracted/CELL.spice)")
     parser.add_argument("--work", help="folder of the runs (default: SIGNOFF_DIR, else build/filter_spikes/CORNER/CELL)")
     parser.add_argument("--misses", help="file of the misses (default: build/filter_spikes/CELL_CORNER.misses)")
+    parser.add_argument("--record", help="file of every run's figures (default: build/filter_spikes/CELL_CORNER.json)")
     parser.add_argument("--jobs", type=int, default=len(SETTINGS_PS), help="ngspice runs at once")
     arguments = parser.parse_args(argv)
 
@@ -324,8 +366,10 @@ def main(argv=None):
                 raise SpikeError(f"no netlist at {netlist}")
         work = Path(arguments.work or os.environ.get("SIGNOFF_DIR") or WORK / corner.name / arguments.cell)
         bench = Bench(arguments.cell, header, netlists, corner.vdd, models.spiceinit, work)
-        figures, misses = report(FILTERS[arguments.cell], corner.name, corner.vdd, run(bench, jobs=arguments.jobs))
+        result = run(bench, jobs=arguments.jobs)
+        figures, misses = report(FILTERS[arguments.cell], corner.name, corner.vdd, result)
         write_misses(arguments.misses or WORK / f"{arguments.cell}_{corner.name}.misses", corner.name, arguments.cell, misses)
+        write_record(arguments.record or WORK / f"{arguments.cell}_{corner.name}.json", bench, corner.name, result)
     except (SpikeError, char.CharacterizeError, OSError) as error:
         print(f"filter_spikes: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -154,10 +155,95 @@ def test_measured_points_are_read_in_order():
     assert [point["delay"] for point in found] == [3.71e-10, 4.1e-10, 4.51e-10, 4.6e-10]
 
 
-def test_timed_out_run_writes_no_liberty(tmp_path):
-    with pytest.raises(char.CharacterizeError, match="timed out"):
-        characterize_case(tmp_path, "ideal_buffer", timeout=0.001)
+def points_taken(text):
+    return int(float(re.search(r"^points (\S+)$", text, re.M)[1]))
+
+
+def test_run_just_past_its_time_points_fails(tmp_path):
+    deck = (CASES / "rc_step.sp").read_text()
+    text, _ = char.run_ngspice(tmp_path / "free", deck, PLAIN.spiceinit)
+    taken = points_taken(text)
+    assert 50 < taken < 1000
+    text, _ = char.run_ngspice(tmp_path / "enough", deck, PLAIN.spiceinit, taken + 1)
+    assert points_taken(text) == taken
+    with pytest.raises(char.CharacterizeError) as caught:
+        char.run_ngspice(tmp_path / "short", deck, PLAIN.spiceinit, taken - 1)
+    log = tmp_path / "short" / "ngspice.log"
+    assert str(caught.value) == f"ngspice stopped an analysis at its limit of {taken - 1} points; see {log}"
+
+
+@pytest.mark.parametrize("limit", [0, -5, 2.5, None])
+def test_limit_that_is_no_count_fails(tmp_path, limit):
+    with pytest.raises(char.CharacterizeError, match="at least one time point"):
+        char.run_ngspice(tmp_path, (CASES / "rc_step.sp").read_text(), PLAIN.spiceinit, limit)
+
+
+@pytest.mark.parametrize("change, count", [(lambda deck: deck.replace(".control\n", ""), 0),
+                                           (lambda deck: deck.replace(".control\n", ".control\n.control\n"), 2)])
+def test_deck_without_one_control_block_fails(tmp_path, change, count):
+    deck = change((CASES / "rc_step.sp").read_text())
+    with pytest.raises(char.CharacterizeError, match=f"this one has {count}"):
+        char.run_ngspice(tmp_path, deck, PLAIN.spiceinit)
+
+
+def test_limit_applies_to_each_analysis_of_a_run(tmp_path):
+    deck = (CASES / "rc_step.sp").read_text()
+    taken = points_taken(char.run_ngspice(tmp_path / "one", deck, PLAIN.spiceinit)[0])
+    twice = deck.replace("quit", "destroy all\ntran 10p 5n\nlet points = length(time)\necho \"points $&points\"\nquit")
+    text, _ = char.run_ngspice(tmp_path / "two", twice, PLAIN.spiceinit, taken + 1)
+    assert [int(float(found)) for found in re.findall(r"^points (\S+)$", text, re.M)] == [taken, taken]
+
+
+def test_sweep_past_its_time_points_writes_no_liberty(tmp_path):
+    with pytest.raises(char.CharacterizeError, match="at its limit of 20 points; see .*ngspice.log"):
+        characterize_case(tmp_path, "ideal_buffer", time_points=20)
     assert not list((tmp_path / "lib").glob("*.lib"))
+
+
+@dataclass(eq=False)
+class FakeTask:
+    arc_name: str
+    fails: bool
+    ran: list
+
+    @property
+    def entry(self):
+        return cells.Cell("fake_cell", ("A", "Y", "VDD", "VSS"), ("A",), {"Y": "A"})
+
+    @property
+    def arc(self):
+        return char.Toggle(self.arc_name)
+
+    corner = CORNER
+
+    def run(self):
+        self.ran.append(self.arc_name)
+        if self.fails:
+            raise char.CharacterizeError(f"ngspice failed with exit code 1; see work/{self.arc_name}/ngspice.log")
+        return [self.arc_name]
+
+
+def test_first_failure_of_one_worker_keeps_its_cause():
+    ran = []
+    tasks = [FakeTask("S0", True, ran), FakeTask("S1", False, ran), FakeTask("S2", False, ran)]
+    with pytest.raises(char.CharacterizeError) as caught:
+        char.run_tasks(tasks, 1)
+    assert str(caught.value) == ("fake_cell S0_toggle at plain_1p20V_25C: ngspice failed with exit code 1; "
+                                 "see work/S0/ngspice.log")
+
+
+def test_failure_after_a_success_keeps_its_cause():
+    ran = []
+    tasks = [FakeTask("S0", False, ran), FakeTask("S1", True, ran), FakeTask("S2", False, ran)]
+    with pytest.raises(char.CharacterizeError, match="^fake_cell S1_toggle at plain_1p20V_25C: .* see work/S1/ngspice.log$"):
+        char.run_tasks(tasks, 1)
+
+
+def test_tasks_that_all_succeed_are_returned():
+    ran = []
+    tasks = [FakeTask(name, False, ran) for name in ("S0", "S1", "S2")]
+    assert {task.arc_name: found for task, found in char.run_tasks(tasks, 2).items()} == {
+        "S0": ["S0"], "S1": ["S1"], "S2": ["S2"]}
 
 
 # Measurements against a hand calculation
@@ -205,7 +291,7 @@ def test_liberty_names_and_contents(ideal_library):
 def read_in_opensta(library, cell, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {library}\nputs [get_full_name [get_lib_cells */{cell}]]\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert cell in output
@@ -213,7 +299,7 @@ def read_in_opensta(library, cell, tmp_path):
 
 
 def read_in_yosys(library):
-    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {library}"], capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {library}"], capture_output=True, text=True)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert not re.search(r"warning|error", output, re.I), output
@@ -255,7 +341,7 @@ def test_kit_delay_gate_whole_library(tmp_path):
             assert 0.8 < np.median(ratio) < 1.25
         script = tmp_path / "read.tcl"
         script.write_text(f"read_liberty {path}\n")
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
         assert not re.search(r"warning|error", done.stdout + done.stderr, re.I)
 
 
@@ -406,7 +492,7 @@ def test_select_liberty_reads_in_opensta(select_library, tmp_path):
     path, _ = select_library
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\nreport_lib_cell [get_lib_cells */ideal_select]\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert not re.search(r"warning|error", output, re.I), output
@@ -415,7 +501,7 @@ def test_select_liberty_reads_in_opensta(select_library, tmp_path):
 
 def test_select_liberty_reads_in_yosys(select_library):
     path, _ = select_library
-    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert not re.search(r"warning|error", output, re.I), output

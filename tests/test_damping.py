@@ -21,7 +21,7 @@ RINGING = 1e-4
 
 def damping(*arguments):
     return subprocess.run([sys.executable, "-m", "peak_damper.damping", *arguments], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 # Hand calculation
@@ -183,7 +183,7 @@ quit
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
     assert done.returncode == 0, f"ngspice failed with exit code {done.returncode}:\n{log[-2000:]}"

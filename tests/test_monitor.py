@@ -31,7 +31,7 @@ def built():
 def command_line(arguments, cwd, path="/usr/bin:/bin"):
     environment = {"PYTHONPATH": str(ROOT), "PATH": path, "PDK_ROOT": os.environ.get("PDK_ROOT", "")}
     return subprocess.run([sys.executable, "-m", "peak_damper.monitor", *arguments], cwd=cwd,
-                          capture_output=True, text=True, env=environment, timeout=600)
+                          capture_output=True, text=True, env=environment)
 
 
 def report_values(text):
@@ -105,6 +105,22 @@ def test_bad_simulation_output_fails(name, message):
     with pytest.raises(monitor.MonitorError, match=message) as caught:
         monitor.read_period(CASES / name)
     assert not isinstance(caught.value, monitor.RingStopped)
+
+
+def test_ring_edge_limit_fails_with_its_count():
+    with pytest.raises(monitor.MonitorError) as caught:
+        monitor.read_period(CASES / "monitor_edges_ring_limit.txt")
+    assert str(caught.value) == (f"{CASES / 'monitor_edges_ring_limit.txt'}:5: the bench stopped at its limit of "
+                                 "10000 ring edges, at 52.125 ns")
+    assert not isinstance(caught.value, monitor.RingStopped)
+
+
+def test_run_past_its_ring_edges_fails(tmp_path, monkeypatch):
+    # Eight mon_out periods take 128 ring periods, 256 edges at the first stage.
+    built()
+    monkeypatch.setattr(monitor, "RING_EDGES", 100)
+    with pytest.raises(monitor.MonitorError, match="the bench stopped at its limit of 100 ring edges"):
+        monitor.check(RTL, LIB, VIEW, runs=tmp_path, others=OTHERS)
 
 
 def test_too_few_rising_edges_read_as_stopped():

@@ -91,8 +91,7 @@ def test_pad_abstract_reads_in_openroad(pad_gds, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_lef {kit.tech_lef()}\nread_lef {kit.io_lef()}\nread_lef {out}\n"
                       "puts [[[ord::get_db] findMaster pd_pad] getSite]\nexit\n")
-    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                          timeout=120)
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert "[ERROR" not in output and "[WARNING" not in output, output
@@ -162,6 +161,6 @@ def test_missing_gds_and_cell_fail(pad_gds, tmp_path):
 def test_command_line_reports_errors(pad_gds, tmp_path):
     done = subprocess.run(["python3", "-m", "peak_damper.pad_lef", "--gds", str(pad_gds), "--cell", "pd_pad",
                            "--out", str(tmp_path / "x.lef"), "--pins", "A:INPUT", "--class", "OUTPUT"],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     assert done.returncode != 0
     assert "no direction for pin" in done.stderr

@@ -162,10 +162,10 @@ def test_simulation_follows_rise_and_fall_delays(buffer_view, tmp_path):
     image = tmp_path / "testbench.vvp"
     # Icarus applies specify delays only with -gspecify.
     compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(image), str(bench), str(out)],
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     assert compiled.stderr == ""
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     assert ran.returncode == 0, ran.stdout + ran.stderr
     assert "FAIL" not in ran.stdout, ran.stdout
     assert "PASS" in ran.stdout
@@ -178,15 +178,15 @@ def test_swapped_delays_would_fail_the_testbench(tmp_path):
     bench = tmp_path / "testbench.v"
     bench.write_text(TESTBENCH.format(rise=RISE, fall=FALL))
     image = tmp_path / "testbench.vvp"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(image), str(bench), str(out)], check=True, timeout=60)
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    subprocess.run(["iverilog", "-gspecify", "-o", str(image), str(bench), str(out)], check=True)
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     assert "FAIL" in ran.stdout
 
 
 def test_yosys_reads_the_view(buffer_view, tmp_path):
     out, _ = buffer_view
     result = subprocess.run(["yosys", "-p", f"read_verilog {out}; hierarchy -check -top pd_buf_1; proc; check -assert"],
-                            cwd=tmp_path, capture_output=True, text=True, timeout=120)
+                            cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not re.search(r"^(Warning|ERROR)", result.stdout, re.M), result.stdout
 
@@ -367,24 +367,24 @@ def test_setting_pins_simulate_per_code(select_view, tmp_path):
     bench = select_bench(tmp_path, SELECT_RISE, SELECT_FALL)
     image = tmp_path / "select.vvp"
     compiled = subprocess.run(["iverilog", "-g2005-sv", "-gspecify", "-o", str(image), str(bench), str(out)],
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     assert compiled.stderr == ""
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     assert "FAIL" not in ran.stdout, ran.stdout
     assert "PASS" in ran.stdout
 
     # Codes 1 and 2 swapped must fail, so the bench tells the states apart
     swapped = select_bench(tmp_path, (SELECT_RISE[0], SELECT_RISE[2], SELECT_RISE[1], SELECT_RISE[3]), SELECT_FALL)
-    subprocess.run(["iverilog", "-g2005-sv", "-gspecify", "-o", str(image), str(swapped), str(out)], check=True, timeout=60)
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    subprocess.run(["iverilog", "-g2005-sv", "-gspecify", "-o", str(image), str(swapped), str(out)], check=True)
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     assert "FAIL" in ran.stdout
 
 
 def test_yosys_reads_the_setting_view(select_view, tmp_path):
     out, _ = select_view
     result = subprocess.run(["yosys", "-p", f"read_verilog {out}; hierarchy -check -top pd_psf_1; proc; check -assert"],
-                            cwd=tmp_path, capture_output=True, text=True, timeout=120)
+                            cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not re.search(r"^(Warning|ERROR)", result.stdout, re.M), result.stdout
 
@@ -392,7 +392,7 @@ def test_yosys_reads_the_setting_view(select_view, tmp_path):
     # strings, and of nothing else.
     result = subprocess.run(["yosys", "-p", f"read_verilog -specify {out}; hierarchy -check -top pd_psf_1; "
                              "select -assert-count 4 t:$specify2"],
-                            cwd=tmp_path, capture_output=True, text=True, timeout=120)
+                            cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     warnings = re.findall(r"^Warning: .*$", result.stdout, re.M)
     assert all("Replacing floating point parameter" in warning for warning in warnings), warnings
