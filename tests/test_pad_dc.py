@@ -164,20 +164,28 @@ def test_a_point_at_the_end_row_is_read(volts, amps):
     assert pad_dc.current_at([(0.32, 1e-3), (0.34, 2e-3)], volts) == amps
 
 
-@pytest.mark.parametrize("volts", [0.32 - 2e-6, 0.34 + 2e-6])
-def test_a_point_just_past_either_end_fails(volts):
-    with pytest.raises(pad_dc.PadError, match="misses"):
+def whole(message):
+    """A pattern that matches exactly this message."""
+    return f"^{re.escape(message)}$"
+
+
+@pytest.mark.parametrize("volts, message", [
+    (0.32 - 2e-6, "the table spans 0.32 to 0.34 V and misses 0.319998 V"),
+    (0.34 + 2e-6, "the table spans 0.32 to 0.34 V and misses 0.340002 V"),
+])
+def test_a_point_just_past_either_end_fails(volts, message):
+    with pytest.raises(pad_dc.PadError, match=whole(message)):
         pad_dc.current_at([(0.32, 1e-3), (0.34, 2e-3)], volts)
 
 
 def test_table_that_ends_before_the_point_fails():
     rows = pad_dc.read_iv(CASES / "pad_iv_ends_before.txt", PULLDOWN)
-    with pytest.raises(pad_dc.PadError, match="misses 0.33 V"):
+    with pytest.raises(pad_dc.PadError, match=whole("the table spans 0.3 to 0.32999 V and misses 0.33 V")):
         pad_dc.on_resistance(rows, PULLDOWN, VDDIO)
 
 
 def test_table_that_starts_after_the_pullup_point_fails():
-    with pytest.raises(pad_dc.PadError, match="misses 2.97 V"):
+    with pytest.raises(pad_dc.PadError, match=whole("the table spans 2.97001 to 3.3 V and misses 2.97 V")):
         pad_dc.on_resistance([(2.97001, 5e-3), (3.3, 1e-6)], PULLUP, VDDIO)
 
 
@@ -315,3 +323,13 @@ def test_pad_that_never_sinks_fails(bench, tmp_path):
                                  "--work", str(tmp_path)])
     assert code == 1 and "the pulldown half carries -" in err and "does not drive" in err
     assert out == ""
+
+
+@pytest.mark.parametrize("bench, points", [("pad_ron", 330), ("pad_drive", 1)])
+def test_sweep_past_its_points_fails(bench, points, pad, tmp_path, monkeypatch):
+    # pad_ron sweeps from rail to rail in 10 mV steps, 331 points at 3.3 V,
+    # and pad_drive holds one point.
+    monkeypatch.setattr(pad_dc, "POINTS", points)
+    code, out, err = run(bench, ["--cell", CELL, "--corner", TYPICAL, "--netlist", str(pad), "--work", str(tmp_path)])
+    assert code == 1 and out == ""
+    assert f"ngspice stopped an analysis at its limit of {points} points; see" in err
