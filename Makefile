@@ -41,7 +41,7 @@ ROUTED := $(BLOCK)/results/ihp-sg13g2/pe_port4/base/6_final.odb
 BLOCK_SOURCES := $(wildcard flow/pe_port4/*)
 ROUTED_NETLIST := $(BLOCK)/results/ihp-sg13g2/pe_port4/base/6_final.v
 
-.PHONY: all cdl gds lef extract lib verilog datasheets area block monitor ring kit-filter views test misses clean
+.PHONY: all cdl gds lef extract lib verilog datasheets area block monitor block-checks ring kit-filter views test misses clean
 .DELETE_ON_ERROR:
 
 all: cdl gds lef extract lib verilog datasheets area block
@@ -73,7 +73,7 @@ $(ROW_LEF): build/lef/%.lef: build/gds/%.gds peak_damper/lef.py peak_damper/kit.
 $(RING_LEF): build/lef/%.lef: build/gds/%.gds peak_damper/pad_lef.py peak_damper/lef.py peak_damper/kit.py peak_damper/paths.py
 	$(PYTHON) -m peak_damper.pad_lef --gds $< --cell $* --pins $(pins_$*) --class $(class_$*) --out $@
 
-build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl $(SIGNOFF_CONFIG)
 	signoff extract $(SIGNOFF_CONFIG) $*
 
 $(ROW_LIBS) &: $(ROW_EXTRACTED) $(ROW_LEF) peak_damper/cells.py peak_damper/characterize.py
@@ -104,6 +104,10 @@ build/pe_port4/monitor.txt: $(ROUTED_NETLIST) build/lib/peak_damper_rows_$(TYPIC
 		--verilog-view build/verilog/pe_sfdly_1.v $(foreach view,$(filter-out build/verilog/pe_sfdly_1.v,$(VERILOG)),--other-view $(view)) \
 		--report $@
 
+# Antennas and timing of the routed port block at every corner
+block-checks: $(ROUTED) $(ROUTED_NETLIST) $(ROW_LIBS)
+	$(PYTHON) -m peak_damper.block_checks --report $(BLOCK)/checks/report.txt
+
 # Delay monitor ring in ngspice from extracted cells, against the Liberty
 RING_KIT_CELLS := sg13g2_nand2_1 sg13g2_dfrbp_1
 
@@ -126,7 +130,7 @@ build/filter_spikes/kit_psf_4_%.txt: $(KIT_FILTER_CELLS:%=build/extracted/%.spic
 	cat $@
 
 # Kit cells have no layout of ours, so sign-off extracts them from the kit's GDS.
-build/extracted/sg13g2_%.spice:
+build/extracted/sg13g2_%.spice: $(SIGNOFF_CONFIG)
 	signoff extract $(SIGNOFF_CONFIG) sg13g2_$*
 
 # The flow starts afresh whenever a cell view or the configuration changes,
@@ -152,10 +156,12 @@ views: all
 	cp $(DATASHEETS) doc/datasheets/
 	cp build/area.md doc/area.md
 
-# The tests read every view in build/ and the kit cells of the monitor ring.
-test: all $(RING_KIT_CELLS:%=build/extracted/%.spice)
-	$(PYTHON) -m pytest -q
+# The tests read every view in build/, make ring's report and the records
+# that the filter_spikes bench writes in the sign-off run, so sign-off runs
+# first and its simulations are not repeated.
+test: all build/ring/report.txt
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
+	$(PYTHON) -m pytest -q
 
 # The filter_spikes bench writes its misses at each corner during the sign-off run.
 misses:

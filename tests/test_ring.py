@@ -16,6 +16,8 @@ SLOW = char.pick_corners(["slow_1p08V_3p00V_125C"])[0]
 # sixteenth rise of the ring
 PERIOD = 2.5
 
+REPORT = ROOT / "build" / "ring" / "report.txt"
+
 
 def built():
     needed = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in (ring.UNIT, ring.NAND, ring.FLOP)]
@@ -214,16 +216,27 @@ def test_deck_wires_the_divider_in_the_netlists_port_order():
 
 # Runs
 
-def test_real_ring_at_the_typical_corner(tmp_path):
-    # Twenty ring periods hold one mon_out period; make ring runs 84.
+def test_make_ring_report_at_both_corners():
+    # make ring has simulated 84 ring periods at each corner, which hold
+    # four mon_out periods or more, so its report is read here.
     built()
-    report = ring.check(TYPICAL, work=tmp_path, periods=20)
-    assert report["verdict"] == "pass", report
-    assert abs(float(report["ring_ratio"]) - 1) <= ring.TOLERANCE
-    assert report["mon_out_periods"] == 1
-    assert float(report["mon_out_over_ring"]) == pytest.approx(16, rel=ring.DIVIDER_TOLERANCE)
-    assert float(report["margin"]) >= ring.MIN_MARGIN
-    assert [path.name for path in tmp_path.iterdir()] == [TYPICAL.name]
+    assert REPORT.is_file(), "run make ring first"
+    values = dict(line.split(" = ", 1) for line in REPORT.read_text().splitlines())
+    for corner in (TYPICAL, SLOW):
+        assert values[f"{corner.name}.verdict"] == "pass", values
+        assert abs(float(values[f"{corner.name}.ring_ratio"]) - 1) <= ring.TOLERANCE
+        assert int(values[f"{corner.name}.mon_out_periods"]) >= 4
+        assert float(values[f"{corner.name}.mon_out_over_ring"]) == pytest.approx(16, rel=ring.DIVIDER_TOLERANCE)
+        assert float(values[f"{corner.name}.margin"]) >= ring.MIN_MARGIN
+    folders = sorted(path.name for path in REPORT.parent.iterdir() if path.is_dir())
+    assert folders == sorted([TYPICAL.name, SLOW.name])
+
+
+def test_real_ring_past_its_time_points_fails(tmp_path, monkeypatch):
+    built()
+    monkeypatch.setattr(ring, "TIME_POINTS_PER_PERIOD", 20)
+    with pytest.raises(char.CharacterizeError, match=r"at its limit of \d+ points; see .*ngspice.log"):
+        ring.check(TYPICAL, work=tmp_path, periods=ring.SKIP_RING + ring.MIN_RING + 2)
 
 
 def test_real_ring_held_off_reads_as_stopped(tmp_path):

@@ -12,25 +12,32 @@ TYPICAL = char.pick_corners(["typ_1p20V_3p30V_25C"])[0]
 VDD = 1.2
 NETLIST = ROOT / "build" / "extracted" / "pe_psf_4.spice"
 LIB = ROOT / "build" / "lib" / f"peak_damper_rows_{TYPICAL.name}.lib"
+# Written by the filter_spikes bench in make test's sign-off run
+RECORD = spikes.WORK / f"pe_psf_4_{TYPICAL.name}.json"
 
 
 def built():
-    missing = [str(path.relative_to(ROOT)) for path in (NETLIST, LIB) if not path.is_file()]
-    assert not missing, f"run make extract lib first: {', '.join(missing)} not built"
+    missing = [str(path.relative_to(ROOT)) for path in (NETLIST, LIB, RECORD) if not path.is_file()]
+    assert not missing, f"run make test first: {', '.join(missing)} not built"
 
 
 @pytest.fixture(scope="module")
-def code_0(tmp_path_factory):
-    """The bench at code 0 at the typical corner, run once for the tests below: (bench, cases, threshold, overlap)."""
+def signed_off(tmp_path_factory):
+    """The typical corner's filter_spikes run of sign-off, with further runs in a folder of their own."""
     built()
-    run = bench(tmp_path_factory.mktemp("code_0"))
-    return (run, *run.code(0))
+    corner, run, result = spikes.read_record(RECORD, tmp_path_factory.mktemp("signed_off"))
+    assert corner == TYPICAL.name
+    missing = [str(netlist) for netlist in run.netlists if not netlist.is_file()]
+    assert not missing, f"run make test first: the sign-off run's {', '.join(missing)} is gone"
+    return run, result
 
 
-def bench(tmp_path):
-    models = char.kit_models(TYPICAL)
-    return spikes.Bench("pe_psf_4", models.header + f"\n.temp {TYPICAL.temp:g}", [NETLIST], TYPICAL.vdd,
-                        models.spiceinit, tmp_path)
+@pytest.fixture(scope="module")
+def code_0(signed_off):
+    """(bench, cases, threshold, overlap) of code 0 in the sign-off run."""
+    run, result = signed_off
+    found = {case: peak for case, peak in result.peaks.items() if case.code == 0}
+    return run, found, result.thresholds[0], result.overlaps[0]
 
 
 # Verdicts
@@ -197,6 +204,38 @@ def test_threshold_outside_the_search_fails(threshold, message):
         Synthetic(threshold).code(0)
 
 
+# Records
+
+def test_record_reads_back_every_figure(tmp_path):
+    run = Synthetic(470.0)
+    result = spikes.run(run, codes=[0, 2], jobs=1)
+    spikes.write_record(tmp_path / "record.json", run, TYPICAL.name, result)
+    corner, again, read = spikes.read_record(tmp_path / "record.json", tmp_path / "work")
+    assert (corner, again.cell, again.vdd, again.load, again.runs) == (TYPICAL.name, "pe_psf_4", VDD, run.load, run.runs)
+    assert again.work == tmp_path / "work"
+    assert read.thresholds == result.thresholds and read.overlaps == result.overlaps
+    assert read.peaks == result.peaks
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"cell": "pe_psf_4"}', "[1, 2]"])
+def test_garbled_record_fails(tmp_path, text):
+    (tmp_path / "record.json").write_text(text)
+    with pytest.raises(spikes.SpikeError, match="not a filter_spikes record"):
+        spikes.read_record(tmp_path / "record.json", tmp_path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(spikes.SpikeError, match="not a filter_spikes record"):
+        spikes.read_record(tmp_path / "none.json", tmp_path)
+
+
+def test_record_of_an_unknown_corner_fails(tmp_path):
+    run = Synthetic(470.0)
+    spikes.write_record(tmp_path / "record.json", run, "nokit_corner", spikes.run(run, codes=[0], jobs=1))
+    with pytest.raises(spikes.SpikeError, match="no corner nokit_corner"):
+        spikes.read_record(tmp_path / "record.json", tmp_path)
+
+
 def test_command_line_fails_without_a_netlist(tmp_path, capsys):
     code = spikes.main(["--corner", TYPICAL.name, "--netlist", str(tmp_path / "none.spice"), "--work", str(tmp_path)])
     assert code == 1
@@ -236,13 +275,12 @@ def test_pulse_energy_at_code_0_against_the_liberty(code_0):
     assert pulse.charge_fc * VDD == pytest.approx(hand, rel=0.25)
 
 
-def test_threshold_steps_against_the_liberty(tmp_path):
+def test_threshold_steps_against_the_liberty(signed_off):
     # From code 0 to code 3 the tap passes three more stages, so the
     # threshold grows by what the Liberty's rise delay grows. 10% catches a
     # factor of two, and the fall delays, which hardly change with the code,
     # would give no step at all.
-    built()
-    result = spikes.run(bench(tmp_path), codes=[0, 3], jobs=2)
+    _, result = signed_off
     library = liberty.read_liberty(LIB)
     cell = liberty.cell(library, "pe_psf_4")
     rises = {}
@@ -251,6 +289,14 @@ def test_threshold_steps_against_the_liberty(tmp_path):
         rises[when] = ring.delay(liberty.table(library, group, "cell_rise"), BENCH_SLEW_NS, BENCH_LOAD_PF) * 1000
     step = rises["S0&S1"] - rises["!S0&!S1"]
     assert result.thresholds[3] - result.thresholds[0] == pytest.approx(step, rel=0.10)
+
+
+def test_run_past_its_time_points_fails(code_0, monkeypatch):
+    # A pulse of 500 ps takes about 900 time points at the 2 ps step.
+    run = code_0[0]
+    monkeypatch.setattr(spikes, "TIME_POINTS", 500)
+    with pytest.raises(char.CharacterizeError, match="at its limit of 500 points; see .*code0/limit/ngspice.log"):
+        run.peak(0, 500.0, "limit")
 
 
 def test_threshold_parts_the_verdicts(code_0):
@@ -279,7 +325,7 @@ def and_alone_overlap(folder, ramp_ps, halvings=10):
             line("ny", "y", "nd", "0", "0", "mny"), line("py", "y", "nd", "vdd", "vdd", "mpy"),
             f"c_y y 0 {sizes.LOADS['filter_spikes']}",
             ".control", "tran 1p 3n", "meas tran peak max v(y)", 'echo "and peak $&peak"', "quit", ".endc", ".end", ""])
-        log_text, _ = char.run_ngspice(folder / name, text, models.spiceinit, 120)
+        log_text, _ = char.run_ngspice(folder / name, text, models.spiceinit)
         return float(re.search(r"^and peak (\S+)$", log_text, re.M)[1])
 
     low, high = 0.0, 300.0
@@ -306,7 +352,7 @@ def test_overlap_from_the_waves_at_the_threshold(code_0, tmp_path):
     run, _, threshold, overlap = code_0
     text = spikes.deck("pe_psf_4", run.header, run.netlists, VDD, 0, threshold, run.load)
     text = text.replace('echo "spikes done"', "wrdata waves.txt v(x_dut.and_tap) v(x_dut.and_copy)\necho \"spikes done\"")
-    char.run_ngspice(tmp_path / "waves", text, run.spiceinit, spikes.TIMEOUT)
+    char.run_ngspice(tmp_path / "waves", text, run.spiceinit, spikes.TIME_POINTS)
     rows = [[float(word) for word in row.split()] for row in (tmp_path / "waves" / "waves.txt").read_text().splitlines()]
     times, tap, copy = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
     rises, falls = crossing(times, tap, VDD / 2, True), crossing(times, copy, VDD / 2, False)

@@ -11,7 +11,7 @@ module pe_iopad_ws (PAD, A, VBN, VBP);
 	buf (PAD, A);
 
 	specify
-		(A => PAD) = (3.20587, 3.14381);
+		(A => PAD) = (3.22313, 3.15759);
 	endspecify
 
 endmodule

@@ -33,8 +33,8 @@ Four inverters in 8 sites (3.84 um by 3.78 um, 14.515 um2). Stages 2 and 3 have 
 
 | figure | pe_sfdly_1 | sg13g2_dlygate4sd3_1 |
 |---|---|---|
-| delay, mean of both edges, typical corner | 416.5 ps | 390.8 ps |
-| delay, slow corner | 668.7 ps | 614.4 ps |
+| delay, mean of both edges, typical corner | 417.2 ps | 390.8 ps |
+| delay, slow corner | 669.4 ps | 614.4 ps |
 | supply energy of one rise and one fall, typical | 33.0 fJ | 50.1 fJ |
 | area | 14.515 um2 | 16.33 um2 |
 
@@ -46,14 +46,14 @@ The filter_spikes bench (benches/filter_spikes.py) drives the extracted filter w
 
 | figure | pe_psf_4, typical | pe_psf_4, slow | kit composite, typical | kit composite, slow |
 |---|---|---|---|---|
-| threshold at code 0 (450 ps) | 472.0 ps (1.049) | 753.4 ps (1.674) | 621.6 ps (1.381) | 988.1 ps (2.196) |
-| threshold at code 1 (900 ps) | 911.1 ps (1.012) | 1485.7 ps (1.651) | 993.2 ps (1.104) | 1582.4 ps (1.758) |
-| threshold at code 2 (1350 ps) | 1380.8 ps (1.023) | 2259.2 ps (1.674) | 1375.2 ps (1.019) | 2195.9 ps (1.627) |
-| threshold at code 3 (1800 ps) | 1793.4 ps (0.996) | 2948.2 ps (1.638) | 1736.5 ps (0.965) | 2773.9 ps (1.541) |
-| AND overlap at the threshold | 57.6 to 57.7 ps | 95.2 to 95.7 ps | | |
+| threshold at code 0 (450 ps) | 472.6 ps (1.050) | 753.8 ps (1.675) | 621.6 ps (1.381) | 988.1 ps (2.196) |
+| threshold at code 1 (900 ps) | 912.6 ps (1.014) | 1487.1 ps (1.652) | 993.2 ps (1.104) | 1582.4 ps (1.758) |
+| threshold at code 2 (1350 ps) | 1383.3 ps (1.025) | 2261.2 ps (1.675) | 1375.2 ps (1.019) | 2195.9 ps (1.627) |
+| threshold at code 3 (1800 ps) | 1796.5 ps (0.998) | 2952.3 ps (1.640) | 1736.5 ps (0.965) | 2773.9 ps (1.541) |
+| AND overlap at the threshold | 57.8 to 58.0 ps | 95.5 to 96.5 ps | | |
 | spikes of 0.9 times that reach Y | 0 | 0 | 0 | 0 |
 | pulses of 1.1 times that are lost | 0 | 4 | 2 | 4 |
-| supply energy of the pulse of 1.1 times, codes 0 to 3, into 5 fF | 168.3 to 179.9 fJ | | 194.0 to 208.5 fJ | |
+| supply energy of the pulse of 1.1 times, codes 0 to 3, into 5 fF | 168.0 to 179.7 fJ | | 194.0 to 208.5 fJ | |
 | area | 121.56 um2 (67 sites) | | 112.49 um2 | |
 
 At the typical corner every threshold lies within 10% of its setting, which the kit composite misses at codes 0 and 1 because its select delays only the tap. At the slow corner the plain stages stretch about 1.6 times, so every pulse of 1.1 times a setting is lost there (signoff/pending), as it is with the kit composite. The cell is also over the area row of 84.4 um2, because the select, its copy and the AND take 35 sites beside the 32 of the stages. The filter stage study is to bring both within their rows.
@@ -70,12 +70,12 @@ Figures from the pad_ron and pad_drive benches in `signoff run` on the extracted
 
 | figure | typical | slow | row |
 |---|---|---|---|
-| on-resistance of the pull-down, V/I with PAD at 10% of IOVDD | 56.76 ohm | 91.89 ohm | below 126.5 ohm |
-| on-resistance of the pull-up, with PAD at 90% of IOVDD | 68.88 ohm | 107.66 ohm | below 126.5 ohm |
-| sink current with PAD held at IOVDD | 16.377 mA | 9.685 mA | 16 and 9.3 mA at least |
-| source current with PAD held at 0 V | 16.488 mA | 9.741 mA | 16 and 9.3 mA at least |
-| delay A to PAD into 5 pF, rise and fall | 3.10 and 3.04 ns | 5.10 and 5.58 ns | |
-| transition into 5 pF, rise and fall, 20% to 80% | 1.11 and 1.22 ns | 1.69 and 1.97 ns | |
+| on-resistance of the pull-down, V/I with PAD at 10% of IOVDD | 58.12 ohm | 93.28 ohm | below 126.5 ohm |
+| on-resistance of the pull-up, with PAD at 90% of IOVDD | 69.66 ohm | 108.44 ohm | below 126.5 ohm |
+| sink current with PAD held at IOVDD | 16.253 mA | 9.630 mA | 16 and 9.3 mA at least |
+| source current with PAD held at 0 V | 16.420 mA | 9.715 mA | 16 and 9.3 mA at least |
+| delay A to PAD into 5 pF, rise and fall | 3.12 and 3.05 ns | 5.12 and 5.60 ns | |
+| transition into 5 pF, rise and fall, 20% to 80% | 1.12 and 1.23 ns | 1.70 and 1.98 ns | |
 | sg13g2_IOPadOut16mA delay into 5 pF, rise and fall | 2.01 and 1.74 ns | 3.38 and 3.25 ns | |
 | sg13g2_IOPadOut16mA transition, 10% to 90% | 1.37 and 1.31 ns | 2.08 and 2.02 ns | |
 
@@ -91,14 +91,48 @@ Three stages give a ring that the divider follows at the slow corner with a wide
 
 | figure | typical | slow |
 |---|---|---|
-| ring period, ngspice | 2.475 ns | 4.067 ns |
-| ring period, from the Liberty | 2.463 ns | 4.044 ns |
-| mon_out period | 39.60 ns | 65.07 ns |
-| shortest clock pulse at the first flip-flop | 1.208 ns | 1.985 ns |
+| ring period, ngspice | 2.480 ns | 4.071 ns |
+| ring period, from the Liberty | 2.467 ns | 4.048 ns |
+| mon_out period | 39.67 ns | 65.14 ns |
+| shortest clock pulse at the first flip-flop | 1.210 ns | 1.987 ns |
 | the flip-flop's minimum pulse width, high and low | 0.144 and 0.163 ns | 0.239 and 0.273 ns |
 | least margin over the flip-flop's limits | 7.8 | 7.6 |
 
-`make monitor` simulates the routed netlist in Icarus Verilog with our Verilog views and compares mon_out's period with a hand calculation from the typical Liberty at the view's stated entry. It gave 46.800 ns against 46.810 ns. The view's delays are taken at the middle slew of the table, 0.3294 ns, which is far slower than the ring's own edges, so this period is longer than the ngspice one and checks the netlist and the division, not the speed.
+`make monitor` simulates the routed netlist in Icarus Verilog with our Verilog views and compares mon_out's period with a hand calculation from the typical Liberty at the view's stated entry. It gave 46.896 ns against 46.875 ns. The view's delays are taken at the middle slew of the table, 0.3294 ns, which is far slower than the ring's own edges, so this period is longer than the ngspice one and checks the netlist and the division, not the speed.
+
+`make block-checks` adds the two checks of the routed block that sign-off does not make. OpenROAD's check_antennas reads 6_final.odb and must find no net and no pin violation. OpenSTA times 6_final.v with 6_final.spef and 6_final.sdc at both corners, with the kit's standard-cell Liberty and our row Liberty of the corner, and every path group must have a slack of zero or more. The port's paths are in the groups input and output, and each monitor clock has a group of its own. The check also fails when OpenSTA prints an error or a warning, except for the monitor ring's loop, which the SDC cuts at mon_enable, and when a driver on a net has no parasitics from the SPEF. The monitor clocks are timed at the SDC's 2 ns ring period at both corners, which is shorter than the ring's own. Figures from `make block-checks`, which found no antenna violation:
+
+| worst slack | typical | slow |
+|---|---|---|
+| setup, monitor_ring | 1.7093 ns | 1.5357 ns |
+| hold, monitor_div_3 | 0.1931 ns | 0.3041 ns |
+| setup of the port paths, output | 5.6131 ns | 4.0938 ns |
+| hold of the port paths, input | 1.9144 ns | 1.8568 ns |
+
+ORFS gives 1.7149 ns for the setup slack at the typical corner, because its platform holds revision 0.1.3 of the kit's Liberty and we read 0.1.4 from the kit. With the platform's files our script gives the flow's figure, which tests/test_block_checks.py checks.
+
+## Wire resistance
+
+Every cell of the library is extracted with the resistance of its wires as well as their capacitance (`parasitics = "rc"` in signoff/peak_damper.toml), since the pad's driver and clamp buses carry tens of milliamps and a library is characterised on what its wires really are. The kit cells of the monitor ring and of the kit composite are still extracted with capacitance alone, because sign-off's setting covers the library's own cells only. The figures that move are below. The first column comes from `signoff run signoff/peak_damper.toml`, `signoff sim signoff/peak_damper.toml unit_delay --corner slow_1p08V_3p00V_125C` and `make lib` on commit 90131de, which extracted capacitance alone, and the second from the same commands on the commit that set resistance. The Liberty delays are read at the Verilog views' entries (an input transition of 0.3294 ns and 0.001 pF, 0.0648 pF at code 0, or 5 pF). Nothing was retuned, and no row that passed before fails now. The sink current at the typical corner keeps 1.6% above its row of 16 mA, down from 2.4%.
+
+| figure | corner | capacitance only | with resistance |
+|---|---|---|---|
+| unit_delay of pe_sfdly_1 | typical | 416.45 ps | 417.16 ps |
+| unit_delay of pe_sfdly_1 | slow | 668.7 ps | 669.4 ps |
+| pe_psf_4 thresholds, codes 0 to 3 | typical | 472.0, 911.1, 1380.8, 1793.4 ps | 472.6, 912.6, 1383.3, 1796.5 ps |
+| pe_psf_4 thresholds, codes 0 to 3 | slow | 753.4, 1485.7, 2259.2, 2948.2 ps | 753.8, 1487.1, 2261.2, 2952.3 ps |
+| pe_iopad_ws pull-down and pull-up on-resistance | typical | 56.76 and 68.88 ohm | 58.12 and 69.66 ohm |
+| pe_iopad_ws pull-down and pull-up on-resistance | slow | 91.89 and 107.66 ohm | 93.28 and 108.44 ohm |
+| pe_iopad_ws sink and source current | typical | 16.377 and 16.488 mA | 16.253 and 16.420 mA |
+| pe_iopad_ws sink and source current | slow | 9.685 and 9.741 mA | 9.630 and 9.715 mA |
+| Liberty delay of pe_sfdly_1, rise and fall | typical | 470.1 and 505.1 ps | 470.7 and 505.8 ps |
+| Liberty delay of pe_sfdly_1, rise and fall | slow | 726.4 and 763.7 ps | 727.0 and 764.4 ps |
+| Liberty delay of pe_psf_4 at code 0, rise and fall | typical | 919.9 and 694.8 ps | 923.3 and 698.1 ps |
+| Liberty delay of pe_psf_4 at code 0, rise and fall | slow | 1455.0 and 1080.7 ps | 1458.5 and 1084.3 ps |
+| Liberty delay of pe_iopad_ws, rise and fall | typical | 3205.9 and 3143.8 ps | 3223.1 and 3157.6 ps |
+| Liberty delay of pe_iopad_ws, rise and fall | slow | 5223.7 and 5704.8 ps | 5242.8 and 5720.3 ps |
+
+The resistance costs simulation time more than it moves the figures. A grid point of pe_psf_4 takes about 1.5 times as long, and `make lib` took 605 s on 8 cores against 338 s in the last CI run with capacitance alone.
 
 ## Tools
 
@@ -126,15 +160,18 @@ The project uses these tools as installed on the machine. Every tool that the li
 ```
 make          # every view of every cell into build/
 make views    # copy the views that we commit into views/ and doc/
-make test     # builds what it tests, then the Python tests and signoff run signoff/peak_damper.toml
+make test     # builds what it tests, then signoff run signoff/peak_damper.toml and the Python tests
 make block    # place and route pe_port4 into build/pe_port4
 make monitor  # the delay monitor of the routed netlist in Icarus Verilog
 make ring     # the monitor ring in ngspice at both corners
+make block-checks  # antennas and timing of the routed pe_port4
 make misses   # the filter_spikes misses that the last sign-off run wrote
 make kit-filter  # the filter_spikes bench on the kit composite of pe_psf_4
 ```
 
-`make` and `make test` work in either order, because the tests depend on every view. Each KLayout run of a layout script gets its own temporary folder under build/tmp, because the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and deletes it after loading, so two runs that start together under `make -j` could take the file from each other.
+`make` and `make test` work in either order, because the tests depend on every view. The tests run after sign-off, because they read the records that the filter_spikes bench writes in the sign-off run (build/filter_spikes/pe_psf_4_CORNER.json) and the report of `make ring`, rather than simulate the same runs again. Each KLayout run of a layout script gets its own temporary folder under build/tmp, because the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and deletes it after loading, so two runs that start together under `make -j` could take the file from each other.
+
+No run of the project is stopped by the clock, because a healthy run on a loaded machine would fail where the same run passes on an idle one. Each ngspice run stops every analysis at a count of time points (20,000 for a grid point of the characteriser, where pe_psf_4 takes about 720 and the pad about 600, and for a filter_spikes run, which takes at most about 4,300 at its 2 ps step), and a run that reaches its count fails with the count in the message. The monitor ring's limit is ten times the points of its step ceiling. A pad DC sweep has a fixed number of points and ngspice bounds the iterations of each. The filter_spikes search halves its bracket twelve times, and the delay monitor's testbench ends after eight rising edges of mon_out, 10,000 edges of the ring or its simulated time, whichever comes first.
 
 The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specification's and are never edited. CI runs `.ci/run`, which installs what the project needs and calls `make test` after the build.
 

@@ -44,19 +44,19 @@ From A to PAD:
 
 | Corner | Load (pF) | Rise delay (ps) | Rise transition (ps) | Fall delay (ps) | Fall transition (ps) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_3p30V_25C | 1 | 2365.2 | 498.7 | 2221.8 | 516.3 |
-| typ_1p20V_3p30V_25C | 5 | 3098.3 | 1107.8 | 3040.6 | 1218.6 |
-| typ_1p20V_3p30V_25C | 10 | 3740.9 | 1790.7 | 3774.0 | 1921.7 |
-| slow_1p08V_3p00V_125C | 1 | 3981.9 | 759.5 | 4252.4 | 856.7 |
-| slow_1p08V_3p00V_125C | 5 | 5099.4 | 1690.5 | 5583.1 | 1974.5 |
-| slow_1p08V_3p00V_125C | 10 | 6083.8 | 2742.1 | 6735.6 | 3063.8 |
+| typ_1p20V_3p30V_25C | 1 | 2376.6 | 502.4 | 2230.9 | 519.3 |
+| typ_1p20V_3p30V_25C | 5 | 3115.3 | 1117.5 | 3054.4 | 1227.5 |
+| typ_1p20V_3p30V_25C | 10 | 3763.3 | 1805.7 | 3792.4 | 1937.2 |
+| slow_1p08V_3p00V_125C | 1 | 3995.2 | 763.2 | 4263.2 | 860.5 |
+| slow_1p08V_3p00V_125C | 5 | 5118.5 | 1700.1 | 5598.8 | 1983.8 |
+| slow_1p08V_3p00V_125C | 10 | 6108.2 | 2757.7 | 6756.1 | 3081.3 |
 
 The Verilog view pe_iopad_ws.v takes its delays at an input transition of 0.3294 ns and a load of 5 pF, as its first line states. At that entry the timing is:
 
 | Arc | Corner | Rise delay (ps) | Rise transition (ps) | Fall delay (ps) | Fall transition (ps) |
 | --- | --- | --- | --- | --- | --- |
-| A to PAD | typ_1p20V_3p30V_25C | 3205.9 | 1107.6 | 3143.8 | 1218.9 |
-| A to PAD | slow_1p08V_3p00V_125C | 5223.7 | 1690.9 | 5704.8 | 1974.6 |
+| A to PAD | typ_1p20V_3p30V_25C | 3223.1 | 1118.5 | 3157.6 | 1227.0 |
+| A to PAD | slow_1p08V_3p00V_125C | 5242.9 | 1699.3 | 5720.3 | 1984.1 |
 
 ## Energy
 
@@ -64,8 +64,8 @@ The table gives Liberty's internal energy of one output edge, drawn from VDD and
 
 | Arc | Corner | Rise (fJ) | Fall (fJ) |
 | --- | --- | --- | --- |
-| A to PAD | typ_1p20V_3p30V_25C | 7233.93 | 4712.60 |
-| A to PAD | slow_1p08V_3p00V_125C | 5818.69 | 3910.67 |
+| A to PAD | typ_1p20V_3p30V_25C | 7228.30 | 4706.29 |
+| A to PAD | slow_1p08V_3p00V_125C | 5816.88 | 3907.13 |
 
 ## Leakage
 
@@ -73,9 +73,9 @@ Leakage is the standing power from VDD and IOVDD together.
 
 | State | typ_1p20V_3p30V_25C (pW) | slow_1p08V_3p00V_125C (pW) |
 | --- | --- | --- |
-| `!A` | 227.1 | 7308.5 |
-| `A` | 164.7 | 3580.6 |
-| mean | 195.9 | 5444.6 |
+| `!A` | 227.5 | 7308.6 |
+| `A` | 166.5 | 3580.0 |
+| mean | 197.0 | 5444.3 |
 
 ## Devices
 

@@ -35,19 +35,19 @@ From A to Y:
 
 | Corner | Load (pF) | Rise delay (ps) | Rise transition (ps) | Fall delay (ps) | Fall transition (ps) |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_3p30V_25C | 0.001 | 371.1 | 33.4 | 383.3 | 52.5 |
-| typ_1p20V_3p30V_25C | 0.0234 | 451.3 | 116.4 | 477.4 | 123.6 |
-| typ_1p20V_3p30V_25C | 0.108 | 688.5 | 448.2 | 684.1 | 360.0 |
-| slow_1p08V_3p00V_125C | 0.001 | 603.6 | 56.0 | 624.6 | 85.8 |
-| slow_1p08V_3p00V_125C | 0.0234 | 733.5 | 184.9 | 777.2 | 200.6 |
-| slow_1p08V_3p00V_125C | 0.108 | 1106.1 | 695.2 | 1117.9 | 592.2 |
+| typ_1p20V_3p30V_25C | 0.001 | 371.6 | 33.5 | 384.1 | 52.6 |
+| typ_1p20V_3p30V_25C | 0.0234 | 452.1 | 116.8 | 478.5 | 124.3 |
+| typ_1p20V_3p30V_25C | 0.108 | 690.4 | 450.4 | 686.6 | 362.6 |
+| slow_1p08V_3p00V_125C | 0.001 | 604.2 | 56.1 | 625.4 | 85.9 |
+| slow_1p08V_3p00V_125C | 0.0234 | 734.4 | 185.5 | 778.4 | 201.1 |
+| slow_1p08V_3p00V_125C | 0.108 | 1108.0 | 697.2 | 1120.5 | 594.9 |
 
 The Verilog view pe_sfdly_1.v takes its delays at an input transition of 0.3294 ns and a load of 0.001 pF, as its first line states. At that entry the timing is:
 
 | Arc | Corner | Rise delay (ps) | Rise transition (ps) | Fall delay (ps) | Fall transition (ps) |
 | --- | --- | --- | --- | --- | --- |
-| A to Y | typ_1p20V_3p30V_25C | 470.1 | 33.4 | 505.1 | 52.5 |
-| A to Y | slow_1p08V_3p00V_125C | 726.4 | 56.0 | 763.7 | 85.8 |
+| A to Y | typ_1p20V_3p30V_25C | 470.7 | 33.5 | 505.8 | 52.6 |
+| A to Y | slow_1p08V_3p00V_125C | 727.0 | 56.1 | 764.4 | 85.9 |
 
 ## Energy
 
@@ -55,8 +55,8 @@ The table gives Liberty's internal energy of one output edge, drawn from VDD. It
 
 | Arc | Corner | Rise (fJ) | Fall (fJ) |
 | --- | --- | --- | --- |
-| A to Y | typ_1p20V_3p30V_25C | 11.99 | 14.33 |
-| A to Y | slow_1p08V_3p00V_125C | 9.52 | 11.38 |
+| A to Y | typ_1p20V_3p30V_25C | 11.98 | 14.32 |
+| A to Y | slow_1p08V_3p00V_125C | 9.51 | 11.37 |
 
 ## Leakage
 
