@@ -36,6 +36,7 @@ SETTLE = 10.0
 EDGE = re.compile(r"mon_out (\S+) at (\S+)")
 WINDOW = re.compile(r"window (start|end) at (\S+)")
 LIMIT = re.compile(r"ring edge limit (\d+) at (\S+)")
+RING_COUNT = re.compile(r"ring edges (\d+)")
 
 BENCH = """`timescale 1ns/1ps
 module monitor_bench;
@@ -55,6 +56,7 @@ module monitor_bench;
 	task close_window;
 		begin
 			mon_en = 1'b0;
+			$fdisplay(log, "ring edges %0d", ring_edges);
 			$fdisplay(log, "window end at %0.3f", $realtime);
 			$fclose(log);
 			$finish(0);
@@ -211,6 +213,8 @@ def read_period(edges_path, skip=SKIP, minimum=MINIMUM):
         if limit:
             raise MonitorError(f"{where}: the bench stopped at its limit of {limit.group(1)} ring edges, "
                                f"at {limit.group(2)} ns")
+        if RING_COUNT.fullmatch(line.strip()):
+            continue
         if not edge and not mark:
             raise MonitorError(f"{where}: not an edge or window line: {line!r}")
         try:

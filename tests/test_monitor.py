@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -115,12 +116,21 @@ def test_ring_edge_limit_fails_with_its_count():
     assert not isinstance(caught.value, monitor.RingStopped)
 
 
-def test_run_past_its_ring_edges_fails(tmp_path, monkeypatch):
-    # Eight mon_out periods take 128 ring periods, 256 edges at the first stage.
+def ring_edges(edges_path):
+    return int(re.search(r"^ring edges (\d+)$", Path(edges_path).read_text(), re.M)[1])
+
+
+def test_run_just_past_its_ring_edges_fails(tmp_path, monkeypatch):
+    # A first run gives the ring edges that eight mon_out periods take, about
+    # 256, and a run whose limit is one edge short must fail.
     built()
-    monkeypatch.setattr(monitor, "RING_EDGES", 100)
-    with pytest.raises(monitor.MonitorError, match="the bench stopped at its limit of 100 ring edges"):
-        monitor.check(RTL, LIB, VIEW, runs=tmp_path, others=OTHERS)
+    report = monitor.check(RTL, LIB, VIEW, runs=tmp_path / "free", others=OTHERS)
+    assert report["verdict"] == "pass"
+    taken = ring_edges(ROOT / report["run"] / "edges.txt")
+    assert 200 < taken < monitor.RING_EDGES
+    monkeypatch.setattr(monitor, "RING_EDGES", taken - 1)
+    with pytest.raises(monitor.MonitorError, match=f"the bench stopped at its limit of {taken - 1} ring edges"):
+        monitor.check(RTL, LIB, VIEW, runs=tmp_path / "short", others=OTHERS)
 
 
 def test_too_few_rising_edges_read_as_stopped():

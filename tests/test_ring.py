@@ -17,6 +17,7 @@ SLOW = char.pick_corners(["slow_1p08V_3p00V_125C"])[0]
 PERIOD = 2.5
 
 REPORT = ROOT / "build" / "ring" / "report.txt"
+HELD_OFF_PERIODS = ring.SKIP_RING + ring.MIN_RING + 2
 
 
 def built():
@@ -232,19 +233,27 @@ def test_make_ring_report_at_both_corners():
     assert folders == sorted([TYPICAL.name, SLOW.name])
 
 
-def test_real_ring_past_its_time_points_fails(tmp_path, monkeypatch):
-    built()
-    monkeypatch.setattr(ring, "TIME_POINTS_PER_PERIOD", 20)
-    with pytest.raises(char.CharacterizeError, match=r"at its limit of \d+ points; see .*ngspice.log"):
-        ring.check(TYPICAL, work=tmp_path, periods=ring.SKIP_RING + ring.MIN_RING + 2)
-
-
 def test_real_ring_held_off_reads_as_stopped(tmp_path):
     built()
     with pytest.raises(ring.RingStopped, match="rose 0 times") as caught:
-        ring.check(TYPICAL, work=tmp_path, periods=ring.SKIP_RING + ring.MIN_RING + 2, enable=False)
+        ring.check(TYPICAL, work=tmp_path, periods=HELD_OFF_PERIODS, enable=False)
     assert caught.value.report["verdict"] == "stopped"
     assert caught.value.report["ring_period_ngspice_ns"] == "stopped"
+
+
+def test_real_ring_just_past_its_time_points_fails(tmp_path, monkeypatch):
+    # The waves hold one row per time point, so a first run gives the count,
+    # and a second run whose limit is one point short must fail.
+    built()
+    with pytest.raises(ring.RingStopped):
+        ring.check(TYPICAL, work=tmp_path / "free", periods=HELD_OFF_PERIODS, enable=False)
+    taken = len((tmp_path / "free" / TYPICAL.name / ring.WAVES).read_text().splitlines()) - 1
+    assert taken > 100
+    hand = ring.liberty_figures(TYPICAL, ring.LIB_DIR, ring.STAGES)[2]
+    window = ring.ENABLE_NS / hand.period + HELD_OFF_PERIODS
+    monkeypatch.setattr(ring, "TIME_POINTS_PER_PERIOD", (taken - 1.5) / window)
+    with pytest.raises(char.CharacterizeError, match=rf"at its limit of {taken - 1} points; see .*ngspice.log"):
+        ring.check(TYPICAL, work=tmp_path / "short", periods=HELD_OFF_PERIODS, enable=False)
 
 
 # Command line

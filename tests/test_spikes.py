@@ -291,12 +291,18 @@ def test_threshold_steps_against_the_liberty(signed_off):
     assert result.thresholds[3] - result.thresholds[0] == pytest.approx(step, rel=0.10)
 
 
-def test_run_past_its_time_points_fails(code_0, monkeypatch):
-    # A pulse of 500 ps takes about 900 time points at the 2 ps step.
-    run = code_0[0]
-    monkeypatch.setattr(spikes, "TIME_POINTS", 500)
-    with pytest.raises(char.CharacterizeError, match="at its limit of 500 points; see .*code0/limit/ngspice.log"):
-        run.peak(0, 500.0, "limit")
+def test_run_just_past_its_time_points_fails(code_0, tmp_path, monkeypatch):
+    # wrdata writes one row per time point, so a first run at the threshold
+    # gives the count, and the bench's run one point short must fail.
+    run, _, threshold, _ = code_0
+    text = spikes.deck("pe_psf_4", run.header, run.netlists, VDD, 0, threshold, run.load)
+    text = text.replace('echo "spikes done"', 'wrdata points.txt v(y)\necho "spikes done"')
+    char.run_ngspice(tmp_path / "count", text, run.spiceinit, spikes.TIME_POINTS)
+    taken = len((tmp_path / "count" / "points.txt").read_text().splitlines())
+    assert taken > 500
+    monkeypatch.setattr(spikes, "TIME_POINTS", taken - 1)
+    with pytest.raises(char.CharacterizeError, match=rf"at its limit of {taken - 1} points; see .*code0/short/ngspice.log"):
+        run.peak(0, threshold, "short")
 
 
 def test_threshold_parts_the_verdicts(code_0):
