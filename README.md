@@ -173,6 +173,24 @@ make kit-filter  # the filter_spikes bench on the kit composite of pe_psf_4
 
 No run of the project is stopped by the clock, because a healthy run on a loaded machine would fail where the same run passes on an idle one. Each ngspice run stops every analysis at a count of time points (20,000 for a grid point of the characteriser, where pe_psf_4 takes about 720 and the pad about 600, and for a filter_spikes run, which takes at most about 4,300 at its 2 ps step), and a run that reaches its count fails with the count in the message. The monitor ring's limit is ten times the points of its step ceiling. A pad DC sweep has a fixed number of points and ngspice bounds the iterations of each. The filter_spikes search halves its bracket twelve times, and the delay monitor's testbench ends after eight rising edges of mon_out, 10,000 edges of the ring or its simulated time, whichever comes first.
 
+### CI time
+
+Each stage of `.ci/run` prints its wall time and the processor time of its processes. The table comes from a clean clone of commit 7091172 run pinned to two cores (`taskset -c 0,1`, so that nproc says 2), which was green and took 54.9 minutes. The architecture's budget is 45 minutes on 2 cores for all eleven cells and the block, so three cells are already 9.9 minutes over it.
+
+| stage | wall time | processor time | budget |
+|---|---|---|---|
+| python packages, netlists, layouts and abstracts, extraction | 39 s | 0.7 core-min | 4 core-min |
+| characterisation | 1679 s | 53.7 core-min | 24 core-min with extraction |
+| Verilog, datasheets, delay monitor, antennas and timing | 4 s | 0.1 core-min | |
+| pe_port4 place and route | 154 s | 3.4 core-min | 10 core-min |
+| monitor ring at both corners | 121 s | 3.9 core-min | |
+| make test: signoff run, faults included, then the Python tests (138 s) | 1294 s | 40.8 core-min | 50 core-min for signoff run |
+| CI as a whole | 3291 s | 102.6 core-min | 45 min on 2 cores |
+
+Characterisation is what exceeds the budget, by about 30 core-min for three cells. A grid point of pe_psf_4 takes about 700 time points and 3 s of ngspice with the wires' resistance, and the grid holds 49 points for each of its 8 arcs at each of two corners. Loading the models costs little. ngspice starts in 0.8 s, once for each of the 28 runs of the grid, which is 22 s of the 3,220. Sweeping several arcs in one process would save no more than that, and it would lengthen the build on 8 cores, where the 16 runs of pe_psf_4 go side by side, so each arc keeps its own process. The tests no longer simulate what sign-off or `make ring` has just simulated (the filter_spikes codes 0 and 3 and the typical ring), which took the Python tests from 260 s to 150 s in runs on this machine's 8 cores.
+
+The one setting that would cut the grid's time is the characteriser's truncation tolerance (trtol=0.15). Against a reference run at trtol=0.03 and a step of 1/2000 of the window, on seven points of three arcs of pe_psf_4, today's setting gives delays within 0.04% and transitions within 0.41%, and trtol=1 would take 31% less time with delays within 0.15% and transitions within 2.9%. It has not been changed, because it is the accuracy of every Liberty table. signoff/pending holds the overrun under budget:ci_two_cores and budget:characterisation.
+
 The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specification's and are never edited. CI runs `.ci/run`, which installs what the project needs and calls `make test` after the build.
 
 ## Layout of the repository
