@@ -132,7 +132,7 @@ Every cell of the library is extracted with the resistance of its wires as well 
 | Liberty delay of pe_iopad_ws, rise and fall | typical | 3205.9 and 3143.8 ps | 3223.1 and 3157.6 ps |
 | Liberty delay of pe_iopad_ws, rise and fall | slow | 5223.7 and 5704.8 ps | 5242.8 and 5720.3 ps |
 
-The resistance costs simulation time more than it moves the figures. A grid point of pe_psf_4 takes about 1.5 times as long, and `make lib` took 605 s on 8 cores against 338 s in the last CI run with capacitance alone.
+The resistance costs simulation time more than it moves the figures. On two cores characterisation took 1679 s, against 1004 s in the review's run of the same cells with capacitance alone (see CI time below).
 
 ## Tools
 
@@ -175,7 +175,7 @@ No run of the project is stopped by the clock, because a healthy run on a loaded
 
 ### CI time
 
-Each stage of `.ci/run` prints its wall time and the processor time of its processes. The table comes from a clean clone of commit 7091172 run pinned to two cores (`taskset -c 0,1`, so that nproc says 2), which was green and took 54.9 minutes. The architecture's budget is 45 minutes on 2 cores for all eleven cells and the block, so three cells are already 9.9 minutes over it.
+Each stage of `.ci/run` prints its wall time and the processor time of its processes. The table comes from a clean clone of commit 7091172 run pinned to two cores (`taskset -c 0,1`, so that nproc says 2), which was green and took 54.9 minutes. The architecture's budget is 45 minutes on 2 cores for all eleven cells and the block, so three cells are already 9.9 minutes over it. On all 8 cores a clean clone of commit 3d591ed took 1315 s (21.9 minutes, 105.4 core-min), against a budget of 20 minutes, with characterisation at 442 s.
 
 | stage | wall time | processor time | budget |
 |---|---|---|---|
@@ -189,7 +189,7 @@ Each stage of `.ci/run` prints its wall time and the processor time of its proce
 
 Characterisation is what exceeds the budget, by about 30 core-min for three cells. A grid point of pe_psf_4 takes about 700 time points and 3 s of ngspice with the wires' resistance, and the grid holds 49 points for each of its 8 arcs at each of two corners. Loading the models costs little. ngspice starts in 0.8 s, once for each of the 28 runs of the grid, which is 22 s of the 3,220. Sweeping several arcs in one process would save no more than that, and it would lengthen the build on 8 cores, where the 16 runs of pe_psf_4 go side by side, so each arc keeps its own process. The tests no longer simulate what sign-off or `make ring` has just simulated (the filter_spikes codes 0 and 3 and the typical ring), which took the Python tests from 260 s to 150 s in runs on this machine's 8 cores.
 
-The one setting that would cut the grid's time is the characteriser's truncation tolerance (trtol=0.15). Against a reference run at trtol=0.03 and a step of 1/2000 of the window, on seven points of three arcs of pe_psf_4, today's setting gives delays within 0.04% and transitions within 0.41%, and trtol=1 would take 31% less time with delays within 0.15% and transitions within 2.9%. It has not been changed, because it is the accuracy of every Liberty table. signoff/pending holds the overrun under budget:ci_two_cores and budget:characterisation.
+The one setting that would cut the grid's time is the characteriser's truncation tolerance (trtol=0.15). Against a reference run at trtol=0.03 and a step of 1/2000 of the window, on seven points of three arcs of pe_psf_4, today's setting gives delays within 0.04% and transitions within 0.41%, and trtol=1 would take 31% less time with delays within 0.15% and transitions within 2.9%. It has not been changed, because it is the accuracy of every Liberty table. signoff/pending holds the overruns under budget:ci_two_cores, budget:ci_eight_cores and budget:characterisation.
 
 The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specification's and are never edited. CI runs `.ci/run`, which installs what the project needs and calls `make test` after the build.
 
