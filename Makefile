@@ -23,6 +23,7 @@ class_pe_iopad_ws := OUTPUT
 PAD_VIEW_LOAD := 5
 
 CDL := $(CELLS:%=build/cdl/%.cdl)
+CELL_SPICE := $(CELLS:%=build/spice/cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 ROW_LEF := $(ROW_CELLS:%=build/lef/%.lef)
 RING_LEF := $(RING_CELLS:%=build/lef/%.lef)
@@ -41,12 +42,12 @@ ROUTED := $(BLOCK)/results/ihp-sg13g2/pe_port4/base/6_final.odb
 BLOCK_SOURCES := $(wildcard flow/pe_port4/*)
 ROUTED_NETLIST := $(BLOCK)/results/ihp-sg13g2/pe_port4/base/6_final.v
 
-.PHONY: all cdl gds lef extract lib verilog datasheets area block monitor block-checks ring kit-filter views test misses clean
+.PHONY: all cdl gds lef extract lib verilog datasheets area block monitor block-checks ring chain kit-filter views test misses clean
 .DELETE_ON_ERROR:
 
 all: cdl gds lef extract lib verilog datasheets area block
 
-cdl: $(CDL)
+cdl: $(CDL) build/cdl/peak_damper.cdl build/spice/peak_damper.spice build/xschem/peak_damper_sizes.tcl
 gds: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
@@ -58,6 +59,20 @@ block: $(ROUTED)
 
 build/cdl/%.cdl: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/pe_sfdly_1.sym peak_damper/sizes.py peak_damper/netlist.py
 	$(PYTHON) -m peak_damper.netlist $* --out build/cdl
+
+build/cdl/peak_damper.cdl: $(CDL) peak_damper/netlist.py peak_damper/sizes.py
+	$(PYTHON) -m peak_damper.netlist --library $(CDL) --out $@
+
+# Simulation netlists, one per cell, merged into the library's
+$(CELL_SPICE): build/spice/cells/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/pe_sfdly_1.sym peak_damper/sizes.py peak_damper/netlist.py
+	$(PYTHON) -m peak_damper.netlist $* --mode spice --out build/spice/cells
+
+build/spice/peak_damper.spice: $(CELL_SPICE) peak_damper/netlist.py peak_damper/sizes.py
+	$(PYTHON) -m peak_damper.netlist --library $(CELL_SPICE) --out $@
+
+# The size array that our symbols read in a user's schematic
+build/xschem/peak_damper_sizes.tcl: peak_damper/sizes.py
+	$(PYTHON) -m peak_damper.sizes $@
 
 $(ROW_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/cells.py layout/stage.py layout/row_template.py peak_damper/sizes.py
 	@mkdir -p build/gds build/tmp/$*
@@ -92,7 +107,7 @@ build/datasheets/%.md: $(LIBS) build/lef/%.lef build/verilog/%.v peak_damper/dat
 		peak_damper/kit.py peak_damper/verilog.py peak_damper/characterize.py peak_damper/paths.py signoff/peak_damper.limits.toml
 	$(PYTHON) -m peak_damper.datasheet --cell $* --lib-dir build/lib --lef-dir build/lef --verilog-dir build/verilog --out $@
 
-build/area.md: $(LEF) peak_damper/area.py peak_damper/kit.py signoff/peak_damper.limits.toml
+build/area.md: $(LEF) peak_damper/area.py peak_damper/lef.py peak_damper/kit.py signoff/peak_damper.limits.toml
 	$(PYTHON) -m peak_damper.area $(CELLS) --lef-dir build/lef --table $@
 
 # Delay monitor of the routed port block
@@ -116,6 +131,16 @@ ring: build/ring/report.txt
 build/ring/report.txt: build/extracted/pe_sfdly_1.spice $(RING_KIT_CELLS:%=build/extracted/%.spice) $(ROW_LIBS) \
 		peak_damper/ring.py peak_damper/characterize.py peak_damper/liberty.py peak_damper/kit.py signoff/peak_damper.limits.toml
 	$(PYTHON) -m peak_damper.ring --out $@
+
+# Each row cell between two sg13g2_buf_1, in OpenSTA from the Liberty and in
+# ngspice from the extracted cells, at both corners
+chain: build/chain/report.txt
+
+build/chain/report.txt: $(ROW_EXTRACTED) build/extracted/sg13g2_buf_1.spice $(ROW_LIBS) peak_damper/chain.py \
+		peak_damper/characterize.py peak_damper/block_checks.py peak_damper/liberty.py peak_damper/ring.py \
+		peak_damper/kit.py peak_damper/cells.py signoff/peak_damper.limits.toml
+	$(PYTHON) -m peak_damper.chain --report $@
+	cat $@
 
 # The spike filter built from kit cells, through the filter_spikes bench, for comparison
 KIT_FILTER_CELLS := sg13g2_dlygate4sd3_1 sg13g2_mux4_1 sg13g2_and2_1
@@ -147,8 +172,10 @@ $(ROUTED): $(BLOCK_SOURCES) $(ROW_LEF) $(ROW_CELLS:%=build/gds/%.gds) $(ROW_LIBS
 $(ROUTED_NETLIST): $(ROUTED)
 
 views: all
-	mkdir -p views/cdl views/lef views/lib views/verilog
-	cp $(CDL) views/cdl/
+	mkdir -p views/cdl views/spice views/lef views/lib views/verilog
+	cp $(CDL) build/cdl/peak_damper.cdl views/cdl/
+	cp build/spice/peak_damper.spice views/spice/
+	cp build/xschem/peak_damper_sizes.tcl xschem/
 	cp $(LEF) views/lef/
 	cp $(LIBS) views/lib/
 	cp $(VERILOG) views/verilog/
@@ -156,10 +183,10 @@ views: all
 	cp $(DATASHEETS) doc/datasheets/
 	cp build/area.md doc/area.md
 
-# The tests read every view in build/, make ring's report and the records
-# that the filter_spikes bench writes in the sign-off run, so sign-off runs
-# first and its simulations are not repeated.
-test: all build/ring/report.txt
+# The tests read every view in build/, the reports of ring and chain and the
+# records that the filter_spikes bench writes in the sign-off run, so
+# sign-off runs first and its simulations are not repeated.
+test: all build/ring/report.txt build/chain/report.txt
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
 	$(PYTHON) -m pytest -q
 

@@ -586,8 +586,16 @@ class Task:
             self.seconds = time.perf_counter() - started
 
 
-def run_tasks(tasks, jobs):
-    """{task: points}; the first failure stops what has not started and is raised with every other."""
+def task_label(task):
+    return f"{task.entry.name} {task.arc.name} at {task.corner.name}"
+
+
+def run_tasks(tasks, jobs, label=task_label, catch=(CharacterizeError,), error_type=CharacterizeError):
+    """{task: result}; the first failure stops what has not started and is raised with every other.
+
+    Each failure of a type in catch is named by label(task), and they are
+    raised together as error_type.
+    """
     results, errors = {}, []
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {pool.submit(task.run): task for task in tasks}
@@ -601,13 +609,13 @@ def run_tasks(tasks, jobs):
                     continue
                 try:
                     results[task] = future.result()
-                except CharacterizeError as error:
-                    errors.append(f"{task.entry.name} {task.arc.name} at {task.corner.name}: {error}")
+                except catch as error:
+                    errors.append(f"{label(task)}: {error}")
             if errors:
                 for future in pending:
                     future.cancel()
     if errors:
-        raise CharacterizeError("\n".join(errors))
+        raise error_type("\n".join(errors))
     return results
 
 
@@ -674,18 +682,16 @@ def cell_group(tables):
     lines = [f"cell ({entry.name}) {{", f"  area : {number(tables.area)};"]
     if entry.library == "ring":
         lines += ["  pad_cell : true;", "  dont_touch : true;", "  dont_use : true;"]
-        for pin in entry.supplies:
-            kind = "primary_ground" if pin == entry.ground else "primary_power"
-            lines += [f"  pg_pin ({pin}) {{", f"    pg_type : {kind};", f"    voltage_name : {pin};", "  }"]
+    for pin in entry.supplies:
+        kind = "primary_ground" if pin == entry.ground else "primary_power"
+        lines += [f"  pg_pin ({pin}) {{", f"    pg_type : {kind};", f"    voltage_name : {pin};", "  }"]
     lines.append(f"  cell_leakage_power : {number(sum(leakages.values()) / len(leakages))};")
     for text, watts in leakages.items():
         lines += ["  leakage_power () {", f"    value : {number(watts)};", f'    when : "{text}";', "  }"]
     delay_template, power_template = grid_of(entry.library)[2:]
-    related = {}
-    if entry.library == "ring":
-        rails = {pin: supply for pin, supply, _ in entry.biases} | {pin: entry.output_supply for pin in entry.outputs}
-        related = {pin: [f"related_power_pin : {rails.get(pin, entry.power)};", f"related_ground_pin : {entry.ground};"]
-                   for pin in entry.ports}
+    rails = {pin: supply for pin, supply, _ in entry.biases} | {pin: entry.output_supply for pin in entry.outputs}
+    related = {pin: [f"related_power_pin : {rails.get(pin, entry.power)};", f"related_ground_pin : {entry.ground};"]
+               for pin in entry.ports}
 
     # Input pins in port order. A data pin takes the largest capacitance over the states.
     for pin in [port for port in entry.ports if port in entry.inputs or port in entry.sides]:
@@ -786,11 +792,10 @@ def liberty(corner, tables_list, library="rows"):
         "  }",
         f"  default_operating_conditions : {corner.name};",
     ]
-    if library == "ring":
-        levels = {}
-        for tables in tables_list:
-            levels |= supply_levels(tables.cell, corner)
-        lines += [f"  voltage_map ({pin}, {volts:g});" for pin, volts in levels.items()]
+    levels = {}
+    for tables in tables_list:
+        levels |= supply_levels(tables.cell, corner)
+    lines += [f"  voltage_map ({pin}, {volts:g});" for pin, volts in levels.items()]
     lines += [
         f"  lu_table_template ({delay_template}) {{",
         "    variable_1 : input_net_transition;",

@@ -22,14 +22,12 @@ class LibraryForm:
     height: str
     # Kit LEF that defines the site when the cell's own LEF does not
     site_lef: object
-    # pg_pin levels checked against the corner
-    supply_map: bool
 
 
 LIBRARIES = {
-    "rows": LibraryForm((0.001, 0.0234, 0.108), 0.0234, "one row high", kit.stdcell_lef, False),
+    "rows": LibraryForm((0.001, 0.0234, 0.108), 0.0234, "one row high", kit.stdcell_lef),
     # 5 pF is the pad bench load
-    "ring": LibraryForm((1.0, 5.0, 10.0), 5.0, "as high as the ring", kit.io_lef, True),
+    "ring": LibraryForm((1.0, 5.0, 10.0), 5.0, "as high as the ring", kit.io_lef),
 }
 
 # Units the figures are scaled from
@@ -43,7 +41,8 @@ DESCRIPTIONS = {
                   "stages have long channels to stretch the delay.",
     "pe_psf_4": "It is a positive spike filter. A high pulse on A reaches Y only if it lasts longer than the "
                 "filter time that the code selects, nominally 450, 900, 1350 or 1800 ps for codes 0 to 3. A rise "
-                "on A is therefore delayed by about the filter time, while a fall passes at once.",
+                "on A is therefore delayed by about the filter time. A fall carries no setting, so its delay is that "
+                "of the copy select, the AND and the output stage alone, and changes little with the code.",
     "pe_iopad_ws": "It is a 3.3 V output pad. A, in the 1.2 V domain, is shifted to IOVDD and drives PAD through "
                    "a split pre-driver and a transmission gate on each final gate, biased by VBN and VBP, so that "
                    "the final driver's gates slew and the output rings less on the supply leads.",
@@ -52,6 +51,14 @@ DESCRIPTIONS = {
 BIAS_NOTES = {
     "pe_iopad_ws": "This is bias code 0, where the transmission gates are fully on. The other codes are slower, and "
                    "their figures come from the pad_ring bench, not from the Liberty files.",
+}
+
+PROTECTION = {
+    "pe_iopad_ws": "PAD is protected by the drain junctions of two clamps that are held off, an sg13_hv_pmos with "
+                   "its gate on IOVDD and an sg13_hv_nmos with its gate on VSS, 20 um wide each, which conduct once "
+                   "PAD goes above IOVDD or below VSS. The rail clamp pe_clamp, which is to take a discharge from "
+                   "IOVDD to VSS, is not built yet, so the pad has no discharge rating until the clamp's discharge "
+                   "case runs with it.",
 }
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -247,8 +254,7 @@ def read_corner(lib_dir, corner, entry):
     except liberty.LibertyError as error:
         raise DatasheetError(str(error)) from None
     where = f"{path}: cell {entry.name}"
-    if form.supply_map:
-        check_supplies(library, cell, entry, corner, where)
+    check_supplies(library, cell, entry, corner, where)
     biases = check_biases(cell, entry, where)
     result = {
         "path": path,
@@ -599,6 +605,8 @@ def format_datasheet(data, sources):
         lines += ["A blank capacitance means that the Liberty files give none for that pin.", ""]
     lines += supply_sentences(entry, outputs)
     lines += bias_sentences(entry, first["biases"])
+    if cell_name in PROTECTION:
+        lines += ["## Protection", "", PROTECTION[cell_name], ""]
 
     lines += ["## Size", ""]
     lines += [f"The cell is {size['sites']} sites of {size['site']} wide and {form.height}, {plain(size['width'])} um "

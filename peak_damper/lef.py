@@ -1,6 +1,7 @@
 """LEF abstract of a row cell, written from its GDS."""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -371,6 +372,149 @@ def write_lef(gds, cell, out, directions=None):
     return save(format_lef(extract(gds, cell, directions), source_name(gds)), out)
 
 
+# Vertical Metal2 tracks
+
+METAL2 = "Metal2"
+
+
+@dataclass
+class TrackLayer:
+    """A vertical routing layer's tracks and spacing, in nm."""
+    name: str
+    pitch: int
+    offset: int
+    width: int
+    lengths: tuple
+    rows: tuple
+
+    def spacing(self, width, length):
+        # As in OpenROAD, the row and column are the last whose value lies below the shapes' own
+        row = max([0] + [index for index, (least, _) in enumerate(self.rows) if least < width])
+        column = max([0] + [index for index, least in enumerate(self.lengths) if least < length])
+        return self.rows[row][1][column]
+
+
+def distance_nm(word, where, positive=False):
+    try:
+        value = float(word)
+    except ValueError:
+        raise LefError(f"{where}: {word!r} is not a number") from None
+    if not math.isfinite(value) or value < 0 or (positive and value == 0):
+        raise LefError(f"{where}: {word!r} is not a {'positive' if positive else 'non-negative'} length")
+    return round(value * 1000)
+
+
+def spacing_table(layer, where):
+    """Parallel run lengths and (width, spacings) rows of a layer's spacing rule."""
+    if "SPACINGTABLE" in layer:
+        words = layer["SPACINGTABLE"]
+        if not words or words[0] != "PARALLELRUNLENGTH" or "WIDTH" not in words:
+            raise LefError(f"{where}: SPACINGTABLE {' '.join(words[:1])} is no PARALLELRUNLENGTH table")
+        split = words.index("WIDTH")
+        lengths = tuple(distance_nm(word, f"{where} SPACINGTABLE") for word in words[1:split])
+        step = len(lengths) + 2
+        entries = words[split:]
+        if not lengths or len(entries) % step:
+            raise LefError(f"{where}: SPACINGTABLE rows do not each hold WIDTH and {len(lengths)} spacings")
+        rows = []
+        for start in range(0, len(entries), step):
+            row = entries[start:start + step]
+            if row[0] != "WIDTH":
+                raise LefError(f"{where}: SPACINGTABLE row starts with {row[0]}, not WIDTH")
+            rows.append((distance_nm(row[1], f"{where} SPACINGTABLE"),
+                         tuple(distance_nm(word, f"{where} SPACINGTABLE", True) for word in row[2:])))
+        widths = [width for width, _ in rows]
+        if list(lengths) != sorted(set(lengths)) or widths != sorted(set(widths)):
+            raise LefError(f"{where}: SPACINGTABLE lengths or widths do not rise")
+        return lengths, tuple(rows)
+    if len(layer.get("SPACING", ())) == 1:
+        return (0,), ((0, (distance_nm(layer["SPACING"][0], f"{where} SPACING", True),)),)
+    raise LefError(f"{where} has neither a SPACINGTABLE PARALLELRUNLENGTH nor a plain SPACING")
+
+
+def track_layer(tech_lef, name=METAL2):
+    """Read a vertical routing layer from a tech LEF."""
+    try:
+        layers = kit.read_lef(tech_lef).layers
+    except kit.KitError as error:
+        raise LefError(str(error)) from error
+    if name not in layers:
+        raise LefError(f"{tech_lef}: no LAYER {name}")
+    layer = layers[name]
+    where = f"{tech_lef}: LAYER {name}"
+    if layer.get("TYPE") != ["ROUTING"]:
+        raise LefError(f"{where} is not a ROUTING layer")
+    if layer.get("DIRECTION") != ["VERTICAL"]:
+        raise LefError(f"{where} has DIRECTION {' '.join(layer.get('DIRECTION', ['none']))}, not VERTICAL")
+
+    def length(key, counts, positive):
+        if key not in layer:
+            raise LefError(f"{where} has no {key}")
+        words = layer[key]
+        if len(words) not in counts:
+            raise LefError(f"{where}: {key} {' '.join(words)} is not {' or '.join(map(str, counts))} numbers")
+        return distance_nm(words[0], f"{where} {key}", positive)
+
+    # A second PITCH or OFFSET number is the y one, which vertical tracks do not use
+    pitch = length("PITCH", (1, 2), True)
+    offset = length("OFFSET", (1, 2), False)
+    width = length("WIDTH", (1,), True)
+    lengths, rows = spacing_table(layer, where)
+    return TrackLayer(name, pitch, offset, width, lengths, rows)
+
+
+def track_centres(width, layer):
+    return range(layer.offset % layer.pitch, width, layer.pitch)
+
+
+def free_tracks(macro, layer):
+    """Free and total counts of the layer's vertical tracks across a macro."""
+    where = f"MACRO {macro.name}"
+    if macro.origin not in ((), (0, 0)):
+        raise LefError(f"{where} has ORIGIN {' '.join(map(str, macro.origin))}, not 0 0")
+    rects = [rect[1:] for rect in macro.obstruction_rects if rect[0] == layer.name]
+    rects += [rect[1:] for pin in macro.pins.values() for rect in pin.rects if rect[0] == layer.name]
+    polygons = [points for shape, points in macro.obstruction_polygons if shape == layer.name]
+    polygons += [points for pin in macro.pins.values() for shape, points in pin.polygons if shape == layer.name]
+    rects += [(min(x for x, _ in points), min(y for _, y in points), max(x for x, _ in points),
+               max(y for _, y in points)) for points in polygons]
+    boxes = [tuple(round(value * 1000) for value in rect) for rect in rects]
+
+    # A track is free when its wire (centre +- half the layer's WIDTH), grown
+    # by the spacing that the layer asks from each shape, overlaps no shape of
+    # the layer in the cell, pins and OBS alike, at any height. The wire
+    # crosses the whole row, so a shape's parallel run is its height and its
+    # table row is the wider of it and the wire. A shape exactly one spacing
+    # away is legal and leaves the track free, and a polygon is taken as its
+    # bounding box. Tracks lie at OFFSET + k * PITCH from the cell's origin,
+    # where OpenROAD puts them when the rows start on that grid. A track on
+    # the left edge is the cell's and one on the right edge the neighbour's,
+    # so abutting cells count each track once, though an edge track is judged
+    # on this cell's shapes alone.
+    def blocks(box, centre):
+        left, bottom, right, top = box
+        reach = layer.width + 2 * layer.spacing(max(layer.width, min(right - left, top - bottom)), top - bottom)
+        return 2 * left < 2 * centre + reach and 2 * right > 2 * centre - reach
+
+    width = round(macro.size[0] * 1000)
+    tracks = track_centres(width, layer)
+    if not tracks:
+        raise LefError(f"{where}: no {layer.name} track crosses its {format_um(width)} um width")
+    free = sum(1 for centre in tracks if not any(blocks(box, centre) for box in boxes))
+    return free, len(tracks)
+
+
+def cell_tracks(lef_path, cell, layer):
+    """Free and total vertical tracks of one MACRO in a LEF file."""
+    try:
+        macros = kit.read_macros(lef_path)
+    except kit.KitError as error:
+        raise LefError(str(error)) from error
+    if cell not in macros:
+        raise LefError(f"{lef_path}: no MACRO {cell}")
+    return free_tracks(macros[cell], layer)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m peak_damper.lef",
                                      description="Write the LEF abstract of a row cell from its GDS.")
@@ -378,11 +522,16 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--pins", default="", help="signal pin directions, such as A:INPUT,Y:OUTPUT")
+    parser.add_argument("--tech-lef", help="tech LEF of the Metal2 tracks, by default the kit's")
     arguments = parser.parse_args(argv)
     try:
-        write_lef(arguments.gds, arguments.cell, arguments.out, parse_pins(arguments.pins))
+        directions = parse_pins(arguments.pins)
+        layer = track_layer(arguments.tech_lef or kit.tech_lef())
+        write_lef(arguments.gds, arguments.cell, arguments.out, directions)
+        free, total = cell_tracks(arguments.out, arguments.cell, layer)
     except (LefError, kit.KitError) as error:
         sys.exit(f"peak_damper.lef: {error}")
+    print(f"{arguments.cell}: {free} of {total} vertical {layer.name} tracks free ({100 * free / total:.0f}%)")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from peak_damper import cells, datasheet, liberty, verilog
+from peak_damper import cells, datasheet, liberty, sizes, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -571,6 +571,15 @@ def test_pe_iopad_ws_bias_in_words():
     assert "characterised with VBN at IOVDD and VBP at VSS. This is bias code 0" in text
     assert "from the pad_ring bench" in text
     assert "pe_iopad_ws" in datasheet.DESCRIPTIONS
+
+
+def test_pe_iopad_ws_protection_names_its_clamps():
+    text = datasheet.PROTECTION["pe_iopad_ws"]
+    for key, gate in (("pe_iopad_ws.mcp", "IOVDD"), ("pe_iopad_ws.mcn", "VSS")):
+        entry = sizes.DEVICES[key]
+        assert f"an {entry['model']} with its gate on {gate}" in text
+        assert f"{entry['w']:g} um wide each" in text
+    assert "no discharge rating until the clamp's discharge case runs" in text
 
 
 def test_cell_table_picks_the_ring_library():

@@ -9,6 +9,8 @@ library (peak_damper_rows_slow_1p08V_3p00V_125C) {
   leakage_power_unit : "1pW";
   time_unit : "1ns";
   voltage_unit : "1V";
+  voltage_map (VDD, 1.08);
+  voltage_map (VSS, 0);
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   nom_temperature : 125;
@@ -34,6 +36,14 @@ library (peak_damper_rows_slow_1p08V_3p00V_125C) {
   }
   cell (pd_dly_1) {
     area : 7.2576;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
     cell_leakage_power : 825;
     leakage_power () {
       value : 905.35;
@@ -45,12 +55,16 @@ library (peak_damper_rows_slow_1p08V_3p00V_125C) {
     }
     pin (A) {
       direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.00117;
       rise_capacitance : 0.00115;
       fall_capacitance : 0.00119;
     }
     pin (Y) {
       direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       function : "A";
       timing () {
         related_pin : "A";

@@ -9,6 +9,8 @@ library (peak_damper_rows_slow_1p08V_3p00V_125C) {
   leakage_power_unit : "1pW";
   time_unit : "1ns";
   voltage_unit : "1V";
+  voltage_map (VDD, 1.08);
+  voltage_map (VSS, 0);
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   nom_temperature : 125;
@@ -34,6 +36,14 @@ library (peak_damper_rows_slow_1p08V_3p00V_125C) {
   }
   cell (pd_psf_1) {
     area : 10.8864;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
     cell_leakage_power : 535;
     leakage_power () {
       value : 500;
@@ -69,10 +79,14 @@ library (peak_damper_rows_slow_1p08V_3p00V_125C) {
     }
     pin (A) {
       direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.0014;
     }
     pin (S0) {
       direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.0019;
       internal_power () {
         rise_power (scalar) {
@@ -85,6 +99,8 @@ library (peak_damper_rows_slow_1p08V_3p00V_125C) {
     }
     pin (S1) {
       direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.002;
       internal_power () {
         rise_power (scalar) {
@@ -97,6 +113,8 @@ library (peak_damper_rows_slow_1p08V_3p00V_125C) {
     }
     pin (Y) {
       direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       function : "A";
       timing () {
         related_pin : "A";

@@ -1,0 +1,18 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+LAYER Metal2
+  TYPE		ROUTING ;
+  DIRECTION	VERTICAL ;
+  PITCH		0.48 ;
+  OFFSET	0.0 ;
+  WIDTH		0.20 ;
+  SPACING	0.21 ;
+END Metal2
+
+END LIBRARY

@@ -40,7 +40,7 @@ Four inverters in 8 sites (3.84 um by 3.78 um, 14.515 um2). Stages 2 and 3 have 
 
 ### pe_psf_4
 
-A high pulse on A reaches Y only when it outlasts the setting that S1 S0 choose, 450, 900, 1350 or 1800 ps for codes 0 to 3. Four stages of the pe_sfdly_1 circuit delay A, a transmission-gate 4:1 select picks the tap after stage code + 1, and an AND passes Y only while A and the tap are both high. A reaches the AND through a matched copy of the select whose four inputs are all A, so the select's delay is in both AND inputs and cancels. Two small inverters restore each AND input, so that the select's slow edges do not stretch the AND's overlap. The falling edge of A is not delayed. The schematic instantiates the pe_sfdly_1 symbol four times, and the layout draws the same stage four times in one flat cell.
+A high pulse on A reaches Y only when it outlasts the setting that S1 S0 choose, 450, 900, 1350 or 1800 ps for codes 0 to 3. Four stages of the pe_sfdly_1 circuit delay A, a transmission-gate 4:1 select picks the tap after stage code + 1, and an AND passes Y only while A and the tap are both high. A reaches the AND through a matched copy of the select whose four inputs are all A, so the select's delay is in both AND inputs and cancels. Two small inverters restore each AND input, so that the select's slow edges do not stretch the AND's overlap. A fall of A carries no setting. It reaches Y through the copy select, the AND and the output stage, so its delay is about 350 ps at every code and not zero. In the schematic testbench of tests/test_netlist.py (typical models at 25 C, 50 ps edges, 5 fF, code 0) Y rises 535.4 ps and falls 354.3 ps after A, and in `make chain` on the extracted cell the fall takes 360.0 to 395.1 ps over the four codes at the typical corner. The schematic instantiates the pe_sfdly_1 symbol four times, and the layout draws the same stage four times in one flat cell.
 
 The filter_spikes bench (benches/filter_spikes.py) drives the extracted filter with a spike of 0.9 times each setting, which must leave Y within 10% of VSS, and a pulse of 1.1 times it, which must take Y past 90% of VDD, into 5 fF. It then searches the threshold of each code, the shortest pulse that takes Y past 90% of VDD, and the overlap at that threshold, the time from the tap's rise to the copy's fall at the AND's inputs. Sign-off runs it at both corners, and it writes its misses, one line each, to build/filter_spikes, which CI prints. `make kit-filter` runs the same bench on the kit composite of benches/kit_psf_4.spice (four sg13g2_dlygate4sd3_1, one sg13g2_mux4_1 and one sg13g2_and2_1, A straight into the AND) from the kit's extracted cells. Figures from the filter_spikes bench in `signoff run` and from `make kit-filter`:
 
@@ -111,6 +111,19 @@ Three stages give a ring that the divider follows at the slow corner with a wide
 
 ORFS gives 1.7149 ns for the setup slack at the typical corner, because its platform holds revision 0.1.3 of the kit's Liberty and we read 0.1.4 from the kit. With the platform's files our script gives the flow's figure, which tests/test_block_checks.py checks.
 
+## Liberty in a chain
+
+Sign-off re-simulates each arc of our Liberty from an ideal ramp into a capacitor, but in a block a kit cell drives the cell and another kit cell loads it. `make chain` (peak_damper/chain.py) checks each row cell in that setting at both corners and at every code. An sg13g2_buf_1 drives the cell's A, a second one takes Y to 0.0234 pF, and the first buffer's input ramp is 0.0966 ns between 20% and 80%, both points of the kit's tables. OpenSTA times the chain from the kit's standard-cell Liberty and our row Liberty under case analysis of the code, and ngspice simulates the same chain from the extracted cells. Each figure, the whole chain from 50% to 50% and the cell's own arc from A to Y, must agree within 5% of ngspice or 2 ps, whichever is larger. CI prints every figure. The largest differences of `make chain` on this change are below, with a negative difference where OpenSTA is faster than ngspice:
+
+| cell | figure | typical | slow |
+|---|---|---|---|
+| pe_sfdly_1 | whole chain | +1.21% (rise) | +1.18% (rise) |
+| pe_sfdly_1 | own arc | -0.40% (fall) | -0.66% (rise) |
+| pe_psf_4 | whole chain | -1.44% (fall, code 3) | -2.41% (fall, code 3) |
+| pe_psf_4 | own arc | -5.83% (fall, code 3) | -6.81% (fall, code 3) |
+
+pe_psf_4's own fall arc misses at codes 1 to 3 at the typical corner and at every code at the slow one, while its rise arc stays within 2.84% and the chain within 2.41%. Part of A's load sits behind the copy select's transmission gate and charges after A has crossed 50%, so the driver's Liberty delay takes what the filter's fall arc lacks and the sum nearly holds. The misses are listed in signoff/pending under case:chain_psf_4_typ and case:chain_psf_4_slow.
+
 ## Wire resistance
 
 Every cell of the library is extracted with the resistance of its wires as well as their capacitance (`parasitics = "rc"` in signoff/peak_damper.toml), since the pad's driver and clamp buses carry tens of milliamps and a library is characterised on what its wires really are. The kit cells of the monitor ring and of the kit composite are still extracted with capacitance alone, because sign-off's setting covers the library's own cells only. The figures that move are below. The first column comes from `signoff run signoff/peak_damper.toml`, `signoff sim signoff/peak_damper.toml unit_delay --corner slow_1p08V_3p00V_125C` and `make lib` on commit 90131de, which extracted capacitance alone, and the second from the same commands on the commit that set resistance. The Liberty delays are read at the Verilog views' entries (an input transition of 0.3294 ns and 0.001 pF, 0.0648 pF at code 0, or 5 pF). Nothing was retuned, and no row that passed before fails now. The sink current at the typical corner keeps 1.6% above its row of 16 mA, down from 2.4%.
@@ -164,12 +177,13 @@ make test     # builds what it tests, then signoff run signoff/peak_damper.toml 
 make block    # place and route pe_port4 into build/pe_port4
 make monitor  # the delay monitor of the routed netlist in Icarus Verilog
 make ring     # the monitor ring in ngspice at both corners
+make chain    # each row cell between two kit buffers, OpenSTA against ngspice at both corners
 make block-checks  # antennas and timing of the routed pe_port4
 make misses   # the filter_spikes misses that the last sign-off run wrote
 make kit-filter  # the filter_spikes bench on the kit composite of pe_psf_4
 ```
 
-`make` and `make test` work in either order, because the tests depend on every view. The tests run after sign-off, because they read the records that the filter_spikes bench writes in the sign-off run (build/filter_spikes/pe_psf_4_CORNER.json) and the report of `make ring`, rather than simulate the same runs again. Each KLayout run of a layout script gets its own temporary folder under build/tmp, because the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and deletes it after loading, so two runs that start together under `make -j` could take the file from each other.
+`make` and `make test` work in either order, because the tests depend on every view. The tests run after sign-off, because they read the records that the filter_spikes bench writes in the sign-off run (build/filter_spikes/pe_psf_4_CORNER.json) and the reports of `make ring` and `make chain`, rather than simulate the same runs again. Each KLayout run of a layout script gets its own temporary folder under build/tmp, because the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and deletes it after loading, so two runs that start together under `make -j` could take the file from each other.
 
 No run of the project is stopped by the clock, because a healthy run on a loaded machine would fail where the same run passes on an idle one. Each ngspice run stops every analysis at a count of time points (20,000 for a grid point of the characteriser, where pe_psf_4 takes about 720 and the pad about 600, and for a filter_spikes run, which takes at most about 4,300 at its 2 ps step), and a run that reaches its count fails with the count in the message. The monitor ring's limit is ten times the points of its step ceiling. A pad DC sweep has a fixed number of points and ngspice bounds the iterations of each. The filter_spikes search halves its bracket twelve times, and the delay monitor's testbench ends after eight rising edges of mon_out, 10,000 edges of the ring or its simulated time, whichever comes first.
 
@@ -193,16 +207,51 @@ The one setting that would cut the grid's time is the characteriser's truncation
 
 The locked limits in `signoff/peak_damper.limits.toml` are a copy of the specification's and are never edited. CI runs `.ci/run`, which installs what the project needs and calls `make test` after the build.
 
+## Using the library in a block
+
+A block designer reads the views below. The GDS is not committed, so `make gds` (or `make`) builds it from the layout scripts.
+
+| view | files |
+|---|---|
+| LEF | views/lef/pe_*.lef, beside the kit's sg13g2_tech.lef and sg13g2_stdcell.lef |
+| Liberty, typical and slow | views/lib/peak_damper_rows_*.lib for the row cells, views/lib/peak_damper_ring_*.lib for the pads |
+| GDS | build/gds/pe_*.gds |
+| library CDL for LVS | views/cdl/peak_damper.cdl, every cell once |
+| simulation netlist | views/spice/peak_damper.spice, every cell once, in the kit's simulation form |
+| Verilog | views/verilog/pe_*.v |
+| schematic symbols | xschem/pe_*.sym, with their sizes in xschem/peak_damper_sizes.tcl |
+
+In OpenROAD-flow-scripts the views go into the design's config.mk. The platform reads extra Liberty only through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, not ADDITIONAL_LIBS. With LIB set to the folder of this repository, a block of row cells takes these lines, and flow/pe_port4/config.mk is a complete example:
+
+```
+export ADDITIONAL_LEFS = $(LIB)/views/lef/pe_sfdly_1.lef $(LIB)/views/lef/pe_psf_4.lef
+export ADDITIONAL_GDS = $(LIB)/build/gds/pe_sfdly_1.gds $(LIB)/build/gds/pe_psf_4.gds
+export ADDITIONAL_TYP_LIBS = $(LIB)/views/lib/peak_damper_rows_typ_1p20V_3p30V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(LIB)/views/lib/peak_damper_rows_slow_1p08V_3p00V_125C.lib
+export DONT_USE_CELLS += pe_*
+export PRE_FLOORPLAN_TCL = $(DESIGN_HOME)/keep.tcl
+```
+
+Every pe_* cell computes Y = A, so the resizer takes it for a buffer and removes it. A hook before floorplanning must therefore set dont_touch on every pe_* instance, as flow/pe_port4/keep.tcl does. It connects VDD and VSS first, because global_connect skips an instance that is dont_touch and the kit's power grid script would leave the cells unpowered. The kit's power grid also needs a core wide enough for its TopMetal2 straps, which for a small block means about 20% utilisation. The row Liberty has the pg_pin groups VDD and VSS and names them on every signal pin, in the form of the kit's sg13g2_io and SRAM Liberty files. The kit's standard-cell Liberty has none.
+
+A row cell keeps its wiring on Metal1 where it can and any Metal2 in short vertical pieces, so that routes cross it on Metal2. The LEF writer prints the share of the vertical Metal2 tracks of the kit's tech LEF that each row cell leaves free, and doc/area.md gives it beside the area. pe_sfdly_1 leaves all 8 free, but pe_psf_4 leaves 1 of 67, because its select and AND are wired in long horizontal Metal2 runs. Routes across it climb to Metal4 until it is redrawn in the filter stage study.
+
+The models are found only with PDK set to ihp-sg13g2, because this machine's PDK variable names another kit. With the kit's xschemrc, a schematic of the user's own takes our symbols and their sizes once the line below follows the kit's xschemrc in the user's own. The symbols read their sizes from the Tcl array of xschem/peak_damper_sizes.tcl, and without it every transistor netlists as `w=? l=? ng=?`. tests/test_netlist.py netlists the testbench tests/cases/psf_user_tb.sch this way and runs it in ngspice. A deck written by hand can include views/spice/peak_damper.spice instead.
+
+```
+set dir /path/to/peak-damper/xschem; append XSCHEM_LIBRARY_PATH :$dir; source $dir/peak_damper_sizes.tcl
+```
+
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| xschem/ | schematics, symbols and the xschemrc |
+| xschem/ | schematics, symbols, the xschemrc and the size array that the symbols read |
 | layout/ | klayout.db scripts, the row template and the pad template |
 | peak_damper/ | the size table, the damping calculator, the netlist, LEF, Liberty, Verilog, datasheet and area-table writers, the filter_spikes and pad DC benches and the monitor checks |
 | benches/ | ngspice decks and the filter_spikes, pad_ron and pad_drive commands that sign-off runs on the extracted cells, and the kit composite of the filter |
 | flow/pe_port4/ | the port block's RTL, flow configuration, SDC and floorplan hook |
-| views/ | committed CDL, LEF, Liberty and Verilog |
+| views/ | committed CDL of each cell and of the library, the library's simulation netlist, LEF, Liberty and Verilog |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheets, the area table and the design review table |
 | tests/ | pytest tests, with tests/cases and tests/fixtures |

@@ -30,6 +30,10 @@ VDD is the core supply, at the corner's VDD, and IOVDD supplies the output PAD, 
 
 VBN and VBP are bias inputs without timing. The Liberty files are characterised with VBN at IOVDD and VBP at VSS. This is bias code 0, where the transmission gates are fully on. The other codes are slower, and their figures come from the pad_ring bench, not from the Liberty files.
 
+## Protection
+
+PAD is protected by the drain junctions of two clamps that are held off, an sg13_hv_pmos with its gate on IOVDD and an sg13_hv_nmos with its gate on VSS, 20 um wide each, which conduct once PAD goes above IOVDD or below VSS. The rail clamp pe_clamp, which is to take a discharge from IOVDD to VSS, is not built yet, so the pad has no discharge rating until the clamp's discharge case runs with it.
+
 ## Size
 
 The cell is 80 sites of sg13g2_ioSite wide and as high as the ring, 80 um by 180 um. Its area is 14400 um2.
