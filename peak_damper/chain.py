@@ -179,8 +179,8 @@ def read_thresholds(library):
     for kind, pattern in THRESHOLDS.items():
         values[kind] = {}
         for edge in EDGES:
-            values[kind][edge] = header_number(library, pattern.format(edge=edge)) / 100
-    derate = header_number(library, DERATE)
+            values[kind][edge] = liberty.number(library, pattern.format(edge=edge), library.path) / 100
+    derate = liberty.number(library, DERATE, library.path)
     for edge in EDGES:
         lower, upper = values["lower"][edge], values["upper"][edge]
         if not 0 < lower < upper < 1:
@@ -191,19 +191,6 @@ def read_thresholds(library):
     if not derate > 0:
         raise ChainError(f"{library.path}: {DERATE} is {derate:g}")
     return Thresholds(**values, derate=derate)
-
-
-def header_number(library, name):
-    text = library.attributes.get(name)
-    if text is None:
-        raise ChainError(f"{library.path}: no {name} in the library header")
-    try:
-        value = float(text)
-    except ValueError:
-        raise ChainError(f"{library.path}: {name} is {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise ChainError(f"{library.path}: {name} is {text!r}")
-    return value
 
 
 def agreed_thresholds(kit_library, row_library):
@@ -421,12 +408,6 @@ def sta_run(case, kit_lib, row_lib, folder, slew=INPUT_SLEW_NS, load=LOAD_PF):
 
 # ngspice
 
-def source_points(vdd, ramp, edge, stop):
-    start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    times = (0.0, char.LEAD_NS * 1e-9, (char.LEAD_NS + ramp) * 1e-9, stop)
-    return " ".join(f"{at:.9g} {volts:.9g}" for at, volts in zip(times, (start, start, end, end)))
-
-
 def window_ns(entry, ramp, load=LOAD_PF):
     return char.LEAD_NS + ramp + 2 * KIT_SETTLE_NS + entry.settle_ns + entry.settle_ns_per_pf * load
 
@@ -461,7 +442,7 @@ def deck(case, models, kit_netlist, cell_netlist, thresholds, slew=INPUT_SLEW_NS
         f"v_supply vdd 0 {vdd:.9g}",
         "v_ground vss 0 0",
         *(f"v_{char.node(pin)} {char.node(pin)} 0 {level * vdd:.9g}" for pin, level in case.state),
-        f"v_in {INPUT} 0 pwl({source_points(vdd, ramps[EDGES[0]], EDGES[0], stop)})",
+        f"v_in {INPUT} 0 pwl({char.ramp_points(vdd, ramps[EDGES[0]], EDGES[0], stop)})",
         instance("driver", kit_netlist, KIT_CELL, {KIT_INPUT: INPUT, KIT_OUTPUT: CELL_INPUT, **supplies}),
         instance("dut", cell_netlist, entry.name, {pin.upper(): net for pin, net in cell_nets.items()}),
         instance("load", kit_netlist, KIT_CELL, {KIT_INPUT: CELL_OUTPUT, KIT_OUTPUT: OUTPUT, **supplies}),
@@ -471,7 +452,7 @@ def deck(case, models, kit_netlist, cell_netlist, thresholds, slew=INPUT_SLEW_NS
     for edge in EDGES:
         trigger, target = thresholds.input[edge] * vdd, thresholds.output[edge] * vdd
         lines += [
-            f"alter @v_in[pwl] = [ {source_points(vdd, ramps[edge], edge, stop)} ]",
+            f"alter @v_in[pwl] = [ {char.ramp_points(vdd, ramps[edge], edge, stop)} ]",
             f"tran {stop / char.STEPS:.6g} {stop:.9g}",
             f"meas tran chain trig v({INPUT}) val={trigger:.9g} {edge}=1 targ v({OUTPUT}) val={target:.9g} {edge}=1",
             f"meas tran cell trig v({CELL_INPUT}) val={trigger:.9g} {edge}=1 "

@@ -348,10 +348,15 @@ def node(port):
     return port.lower()
 
 
-def source_points(vdd, slew, edge, stop):
+def ramp_points(vdd, ramp, edge, stop):
+    """PWL points of an edge that starts after the lead and takes ramp ns over the whole swing."""
     start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    times = (0.0, LEAD_NS * 1e-9, (LEAD_NS + ramp_ns(slew)) * 1e-9, stop)
+    times = (0.0, LEAD_NS * 1e-9, (LEAD_NS + ramp) * 1e-9, stop)
     return " ".join(f"{at:.9g} {volts:.9g}" for at, volts in zip(times, (start, start, end, end)))
+
+
+def source_points(vdd, slew, edge, stop):
+    return ramp_points(vdd, ramp_ns(slew), edge, stop)
 
 
 def measures(arc, vdd, stop, output_swing=None):

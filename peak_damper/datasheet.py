@@ -117,14 +117,10 @@ def attribute(group, name, where):
 
 
 def number(group, name, where):
-    text = attribute(group, name, where)
     try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{where}: {name} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: {name} {text!r} is not finite")
-    return value
+        return liberty.number(group, name, where)
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def check_library(library, corner):

@@ -173,6 +173,20 @@ def pin(cell_group, name):
     return found[0]
 
 
+def number(group, name, where):
+    """A finite number that an attribute of the group holds."""
+    if name not in group.attributes:
+        raise LibertyError(f"{where}: no {name}")
+    text = group.attributes[name]
+    try:
+        value = float(text)
+    except ValueError:
+        raise LibertyError(f"{where}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise LibertyError(f"{where}: {name} {text!r} is not finite")
+    return value
+
+
 def numbers(text, context, line):
     try:
         values = [float(item) for item in text.replace("\\", " ").split(",")]

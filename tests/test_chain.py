@@ -345,11 +345,12 @@ def test_ramp_follows_the_header(tmp_path, old, new, ramp):
     ("  slew_derate_from_library : 1;\n", "", "no slew_derate_from_library"),
     ("slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : 10;", "slew thresholds of the fall"),
     ("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : half;", "not a number"),
+    ("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : nan;", "not finite"),
 ])
 def test_bad_header_fails(tmp_path, old, new, message):
     path = tmp_path / "kit.lib"
     path.write_text(case("chain_kit.lib").replace(old, new))
-    with pytest.raises(chain.ChainError, match=message):
+    with pytest.raises(chain.ERRORS, match=message):
         chain.read_thresholds(liberty.read_liberty(path))
 
 
