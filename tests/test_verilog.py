@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from peak_damper import kit, liberty, verilog
+from peak_damper import kit, liberty, spikes, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -458,3 +458,60 @@ def test_pad_bias_pin_without_is_analog_is_a_setting(tmp_path):
     lib.write_text(PAD.read_text().replace("is_analog : true;", ""))
     with pytest.raises(verilog.VerilogError, match="no when, though VB select"):
         verilog.write_verilog(lib, "ideal_pad", tmp_path / "ideal_pad.v", load=5.0)
+
+
+# The built filter view against the filter_spikes cases
+
+BUILT_FILTER = ROOT / "build" / "verilog" / "pe_psf_4.v"
+
+FILTER_TESTBENCH = """`timescale 1ns/1ps
+module testbench;
+	reg A = 1'b0, S0 = 1'b{s0}, S1 = 1'b{s1};
+	wire Y;
+	integer rises = 0;
+
+	pe_psf_4 dut (.Y(Y), .A(A), .S0(S0), .S1(S1));
+
+	always @(posedge Y) rises = rises + 1;
+
+	task one(input real width);
+		begin
+			rises = 0;
+			#20 A = 1'b1;
+			#(width) A = 1'b0;
+			#20 $display("width %0.4f rises %0d Y %b", width, rises, Y);
+		end
+	endtask
+
+	initial begin
+		one({spike});
+		one({pulse});
+		$finish;
+	end
+endmodule
+"""
+
+FILTER_LINE = re.compile(r"^width (\S+) rises (\d+) Y ([01xz])$", re.M)
+
+VIEW_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the view's module path is inertial and drops every "
+                                                  "pulse of Y shorter than its rise delay (case:verilog_psf_4_pulses)")
+
+
+@pytest.mark.parametrize("code", [pytest.param(code, marks=VIEW_MISS) for code in range(len(spikes.SETTINGS_PS))])
+def test_built_filter_view_removes_spikes_and_passes_pulses(tmp_path, code):
+    assert BUILT_FILTER.is_file(), f"run make verilog first: {BUILT_FILTER.relative_to(ROOT)} not built"
+    setting_ns = spikes.SETTINGS_PS[code] / 1000
+    widths = {kind: share * setting_ns for kind, share in spikes.CASES}
+    bench = tmp_path / "filter_testbench.v"
+    bench.write_text(FILTER_TESTBENCH.format(s0=code & 1, s1=code >> 1, spike=widths["spike"], pulse=widths["pulse"]))
+    image = tmp_path / "filter.vvp"
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(image), str(bench), str(BUILT_FILTER)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    found = FILTER_LINE.findall(ran.stdout)
+    assert len(found) == 2, ran.stdout + ran.stderr
+    (_, spike_rises, spike_end), (_, pulse_rises, pulse_end) = found
+    assert (spike_end, pulse_end) == ("0", "0"), ran.stdout
+    assert spike_rises == "0", f"code {code}: a spike of {widths['spike']:g} ns reaches Y"
+    assert pulse_rises == "1", f"code {code}: a pulse of {widths['pulse']:g} ns does not reach Y"
