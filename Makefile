@@ -97,10 +97,12 @@ $(ROW_LIBS) &: $(ROW_EXTRACTED) $(ROW_LEF) peak_damper/cells.py peak_damper/char
 $(RING_LIBS) &: $(RING_EXTRACTED) $(RING_LEF) peak_damper/cells.py peak_damper/characterize.py
 	$(PYTHON) -m peak_damper.characterize $(foreach cell,$(RING_CELLS),--cell $(cell) --netlist build/extracted/$(cell).spice) --out build/lib --jobs $(JOBS)
 
-$(ROW_CELLS:%=build/verilog/%.v): build/verilog/%.v: build/lib/peak_damper_rows_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py peak_damper/paths.py
+$(ROW_CELLS:%=build/verilog/%.v): build/verilog/%.v: build/lib/peak_damper_rows_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py peak_damper/paths.py \
+		peak_damper/cells.py
 	$(PYTHON) -m peak_damper.verilog --lib $< --cell $* --out $@
 
-$(RING_CELLS:%=build/verilog/%.v): build/verilog/%.v: build/lib/peak_damper_ring_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py peak_damper/paths.py
+$(RING_CELLS:%=build/verilog/%.v): build/verilog/%.v: build/lib/peak_damper_ring_$(TYPICAL).lib peak_damper/verilog.py peak_damper/liberty.py peak_damper/paths.py \
+		peak_damper/cells.py
 	$(PYTHON) -m peak_damper.verilog --lib $< --cell $* --load $(PAD_VIEW_LOAD) --out $@
 
 build/datasheets/%.md: $(LIBS) build/lef/%.lef build/verilog/%.v peak_damper/datasheet.py peak_damper/liberty.py peak_damper/sizes.py peak_damper/cells.py \

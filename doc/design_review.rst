@@ -161,6 +161,26 @@ Second review
        description below.
      - pe_clamp, not built yet. The case stands in signoff/pending.
 
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - pe_psf_4.v dropped every pulse shorter than its rise delay, so no
+       pulse of 1.1 times a setting passed.
+     - high
+     - The view filters at the typical thresholds, one edge at a time in its
+       path.
+     - tests/test_verilog.py in Icarus Verilog.
+
 Rules for parts still to come
 -----------------------------
 

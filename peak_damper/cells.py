@@ -37,6 +37,9 @@ class Cell:
     # Time the output is given to settle after the input edge, at no load and per pF
     settle_ns: float = 2.0
     settle_ns_per_pf: float = 40.0
+    # A filter's typical thresholds in ps by code, the shortest high pulse on
+    # A that reaches Y, which its Verilog view filters at
+    thresholds_ps: tuple = ()
 
     @property
     def outputs(self):
@@ -74,6 +77,8 @@ ROWS = {
         lef="build/lef/{cell}.lef",
         # Code 3 holds a rise back by up to about 3 ns at the slow corner, before the load adds its share.
         settle_ns=5.0,
+        # filter_spikes at the typical corner, into 5 fF, in the sign-off run of a477fa4
+        thresholds_ps=(472.6, 912.6, 1383.3, 1796.5),
     ),
 }
 

@@ -642,6 +642,19 @@ def format_datasheet(data, sources):
     lines += table_lines(["Arc", *state_columns, "Corner", "Rise delay (ps)", "Rise transition (ps)",
                           "Fall delay (ps)", "Fall transition (ps)"], view_rows)
     lines.append("")
+    filter_ps = entry.thresholds_ps
+    if filter_ps:
+        lines += [f"The view also filters. Its {outputs[0]} is the AND of {inputs[0]} and {inputs[0]} delayed by the "
+                  "threshold of the code, as in the cell, whose AND takes the input and its tap. The thresholds are the cell's typical "
+                  "ones from the filter_spikes bench into 5 fF. A high pulse that follows a low of more than the "
+                  "threshold therefore reaches the output only if it lasts the threshold. The view passes a new level "
+                  "into its module path only once the output has taken the last one, so a pulse shorter than the path "
+                  "delay is kept, as in the cell. Where the input has edges closer together than the delays, the path "
+                  "times each output edge from the latest input edge, and the view and the cell part.", ""]
+        lines += table_lines([*state_columns, "Threshold (ps)"],
+                             [[code, f"`{state_label(code, settings)}`", f"{value:g}"] if settings else [f"{value:g}"]
+                              for code, value in zip(codes, filter_ps)])
+        lines.append("")
 
     lines += ["## Energy", ""]
     drawn = f", drawn from {listing(powers(entry))} together" if entry.rails else f", drawn from {entry.power}"
@@ -685,8 +698,8 @@ def limits_name(limits):
 
 def write_datasheet(cell, lib_dir, lef_dir, verilog_dir, out, limits=LIMITS, devices=None):
     data = gather(cell, lib_dir, lef_dir, verilog_dir, limits, devices)
-    sources = (f"{source_name(lib_dir)}, {source_name(lef_dir)}, {source_name(verilog_dir)}, peak_damper/sizes.py "
-               f"and {limits_name(limits)}")
+    sources = (f"{source_name(lib_dir)}, {source_name(lef_dir)}, {source_name(verilog_dir)}, peak_damper/cells.py, "
+               f"peak_damper/sizes.py and {limits_name(limits)}")
     text = format_datasheet(data, sources)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

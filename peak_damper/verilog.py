@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from peak_damper import liberty
+from peak_damper import cells, liberty
 from peak_damper.paths import source_name
 
 # Delays are one table entry: the middle slew, and the load nearest four
@@ -55,11 +55,12 @@ def input_capacitance(pin, where):
     return value
 
 
-def describe(lib_path, cell_name, slew_index=None, load_index=None, load=None):
+def describe(lib_path, cell_name, slew_index=None, load_index=None, load=None, thresholds_ps=()):
     """Gather ports, function and the chosen delays of one cell, one path per state of its setting pins.
 
     The entry is the middle slew and the load nearest FANOUT times the input's capacitance, unless
     slew_index or load_index is given. A load in pF picks the table column of that load instead.
+    thresholds_ps, one per state, make the view a filter that drops high pulses shorter than them.
     """
     try:
         library = liberty.read_liberty(lib_path)
@@ -152,6 +153,7 @@ def describe(lib_path, cell_name, slew_index=None, load_index=None, load=None):
         if condition and stated is not None and stated.replace(" ", "") != condition.replace(" ", ""):
             raise VerilogError(f"{where}: sdf_cond {stated!r} at line {timing.line} is not the when of its arc ({condition})")
         paths.append((condition, rise.at(slew_index, load_index), fall.at(slew_index, load_index)))
+    thresholds = filter_thresholds(thresholds_ps, gate, paths, where)
     return {
         "cell": cell_name,
         "gate": gate,
@@ -163,9 +165,45 @@ def describe(lib_path, cell_name, slew_index=None, load_index=None, load=None):
         "load": point[1],
         "input_capacitance": capacitance,
         "paths": paths,
+        "thresholds": thresholds,
         "rise": paths[0][1],
         "fall": paths[0][2],
     }
+
+
+def filter_thresholds(thresholds_ps, gate, paths, where):
+    """Thresholds in ns, one per path, checked against the path's delays.
+
+    A threshold at or above the rise delay would hold Y back past its Liberty delay, and one at or below the
+    rise delay less the fall delay would leave no width of Y for a pulse just over it.
+    """
+    if not thresholds_ps:
+        return ()
+    if gate != "buf":
+        raise VerilogError(f"{where}: a threshold drops high pulses, which needs Y = A, not an inverter")
+    if len(thresholds_ps) != len(paths):
+        raise VerilogError(f"{where}: {len(thresholds_ps)} thresholds for {len(paths)} paths")
+    thresholds = []
+    for code, ((_, rise, fall), value) in enumerate(zip(paths, thresholds_ps)):
+        try:
+            threshold = float(value) / 1000
+        except (TypeError, ValueError):
+            raise VerilogError(f"{where}: threshold {value!r} ps of code {code} is not a number") from None
+        if not math.isfinite(threshold) or threshold <= 0:
+            raise VerilogError(f"{where}: threshold {value!r} ps of code {code} is not a positive number")
+        if threshold >= rise:
+            raise VerilogError(f"{where}: threshold {value!r} ps of code {code} is not below the rise delay of {rise!r} ns")
+        if threshold <= rise - fall:
+            raise VerilogError(f"{where}: threshold {value!r} ps of code {code} is not above the rise delay less the "
+                               f"fall delay, {rise - fall:.6g} ns, so a pulse just over it would leave Y no width")
+        thresholds.append(round(threshold, 6))
+    return tuple(thresholds)
+
+
+def cell_thresholds(cell_name):
+    """Typical thresholds of a filter of the cell table in ps by code, or () for any other cell."""
+    entry = cells.ROWS.get(cell_name) or cells.RING.get(cell_name)
+    return entry.thresholds_ps if entry else ()
 
 
 def basis(cell):
@@ -176,16 +214,58 @@ def basis(cell):
             f"{cell['input_capacitance']!r} pF, and the slew the middle of the table")
 
 
+def filter_body(cell):
+    """Lines of a filter's function: Y is A and A delayed by the threshold of the code, as the cell's AND and tap."""
+    source, output, settings = cell["input"], cell["output"], cell["settings"]
+    thresholds = cell["thresholds"]
+    if settings:
+        code = "{" + ", ".join(reversed(settings)) + "}"
+        lines = ["\t// A delayed by the threshold of each code, every edge kept",
+                 f"\treg [{len(thresholds) - 1}:0] tap = {len(thresholds)}'b0;",
+                 f"\talways @({source}) begin"]
+        lines += [f"\t\ttap[{index}] <= #{threshold!r} {source};" for index, threshold in enumerate(thresholds)]
+        lines += ["\tend", f"\twire filtered = {source} & tap[{code}];"]
+    else:
+        lines = ["\t// A delayed by the threshold, every edge kept",
+                 "\treg tap = 1'b0;",
+                 f"\talways @({source})",
+                 f"\t\ttap <= #{thresholds[0]!r} {source};",
+                 f"\twire filtered = {source} & tap;"]
+    return lines + [
+        "",
+        "\t// A module path delay is inertial, so it would drop a pulse of Y shorter",
+        "\t// than itself that the cell passes. filtered therefore enters the path",
+        "\t// only once Y has taken its last level, and the path never holds more",
+        "\t// than one edge.",
+        "\treg path_in;",
+        "\talways begin",
+        f"\t\twait (filtered !== path_in && {output} === path_in);",
+        "\t\tpath_in = filtered;",
+        "\tend",
+        "",
+        f"\tbuf ({output}, path_in);",
+    ]
+
+
 def format_verilog(cell, source):
     specify = []
     for condition, rise, fall in cell["paths"]:
         path = f"({cell['input']} => {cell['output']}) = ({rise!r}, {fall!r});"
         specify.append(f"\t\tif ({condition}) {path}" if condition else f"\t\t{path}")
     inputs = ", ".join([cell["input"], *cell["settings"], *cell.get("biases", [])])
+    header = [basis(cell)]
+    body = [f"\t{cell['gate']} ({cell['output']}, {cell['input']});"]
+    thresholds = [repr(threshold) for threshold in cell.get("thresholds", ())]
+    if thresholds:
+        listed = f"{', '.join(thresholds[:-1])} or {thresholds[-1]} ns for codes 0 to {len(thresholds) - 1}" \
+            if len(thresholds) > 1 else f"{thresholds[0]} ns"
+        header.append(f"// {cell['output']} is the AND of {cell['input']} and {cell['input']} delayed by the cell's typical "
+                      f"threshold, {listed}")
+        body = filter_body(cell)
     return "\n".join([
         f"// generated by peak_damper.verilog from {source} with delays at "
         f"{cell['slew']!r} ns input slew and {cell['load']!r} pF load; do not edit",
-        basis(cell),
+        *header,
         "`timescale 1ns/1ps",
         "`celldefine",
         "",
@@ -194,7 +274,7 @@ def format_verilog(cell, source):
         f"\toutput {cell['output']};",
         f"\tinput {inputs};",
         "",
-        f"\t{cell['gate']} ({cell['output']}, {cell['input']});",
+        *body,
         "",
         "\tspecify",
         *specify,
@@ -221,8 +301,8 @@ def stated_entry(view_path):
         raise VerilogError(f"{view_path}: slew or load in the first line is not a number: {first!r}") from None
 
 
-def write_verilog(lib_path, cell_name, out, load=None):
-    text = format_verilog(describe(lib_path, cell_name, load=load), source_name(lib_path))
+def write_verilog(lib_path, cell_name, out, load=None, thresholds_ps=()):
+    text = format_verilog(describe(lib_path, cell_name, load=load, thresholds_ps=thresholds_ps), source_name(lib_path))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -239,7 +319,7 @@ def main(argv=None):
                         help=f"load in pF of the delays, a column of the tables (default: the one nearest {FANOUT} inputs)")
     arguments = parser.parse_args(argv)
     try:
-        write_verilog(arguments.lib, arguments.cell, arguments.out, arguments.load)
+        write_verilog(arguments.lib, arguments.cell, arguments.out, arguments.load, cell_thresholds(arguments.cell))
     except VerilogError as error:
         sys.exit(f"peak_damper.verilog: {error}")
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from peak_damper import kit, liberty, spikes, verilog
+from peak_damper import cells, kit, liberty, spikes, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -421,10 +421,12 @@ def test_garbled_state_is_reported(tmp_path, old, new, message):
         verilog.describe(edited(SELECT, tmp_path, old, new), "pd_psf_1")
 
 
-def test_committed_view_matches_the_committed_liberty(tmp_path):
-    out = tmp_path / "pe_sfdly_1.v"
-    verilog.write_verilog(ROOT / "views" / "lib" / "peak_damper_rows_typ_1p20V_3p30V_25C.lib", "pe_sfdly_1", out)
-    committed = (ROOT / "views" / "verilog" / "pe_sfdly_1.v").read_text()
+@pytest.mark.parametrize("cell", ["pe_sfdly_1", "pe_psf_4"])
+def test_committed_view_matches_the_committed_liberty(tmp_path, cell):
+    out = tmp_path / f"{cell}.v"
+    verilog.write_verilog(ROOT / "views" / "lib" / "peak_damper_rows_typ_1p20V_3p30V_25C.lib", cell, out,
+                          thresholds_ps=verilog.cell_thresholds(cell))
+    committed = (ROOT / "views" / "verilog" / f"{cell}.v").read_text()
     assert out.read_text().split("\n", 1)[1] == committed.split("\n", 1)[1]
 
 
@@ -493,11 +495,7 @@ endmodule
 
 FILTER_LINE = re.compile(r"^width (\S+) rises (\d+) Y ([01xz])$", re.M)
 
-VIEW_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the view's module path is inertial and drops every "
-                                                  "pulse of Y shorter than its rise delay (case:verilog_psf_4_pulses)")
-
-
-@pytest.mark.parametrize("code", [pytest.param(code, marks=VIEW_MISS) for code in range(len(spikes.SETTINGS_PS))])
+@pytest.mark.parametrize("code", range(len(spikes.SETTINGS_PS)))
 def test_built_filter_view_removes_spikes_and_passes_pulses(tmp_path, code):
     assert BUILT_FILTER.is_file(), f"run make verilog first: {BUILT_FILTER.relative_to(ROOT)} not built"
     setting_ns = spikes.SETTINGS_PS[code] / 1000
@@ -515,3 +513,169 @@ def test_built_filter_view_removes_spikes_and_passes_pulses(tmp_path, code):
     assert (spike_end, pulse_end) == ("0", "0"), ran.stdout
     assert spike_rises == "0", f"code {code}: a spike of {widths['spike']:g} ns reaches Y"
     assert pulse_rises == "1", f"code {code}: a pulse of {widths['pulse']:g} ns does not reach Y"
+
+
+def test_view_thresholds_are_those_of_the_sign_off_run(tmp_path):
+    record = spikes.WORK / "pe_psf_4_typ_1p20V_3p30V_25C.json"
+    assert record.is_file(), f"run make test first: {record.relative_to(ROOT)} not written"
+    _, _, result = spikes.read_record(record, tmp_path)
+    measured = [result.thresholds[code] for code in sorted(result.thresholds)]
+    # The cell table keeps them to a tenth of a picosecond
+    assert cells.ROWS["pe_psf_4"].thresholds_ps == pytest.approx(measured, abs=0.05)
+
+
+# Filters: a view that drops high pulses shorter than a threshold of each code
+
+# Between the fixture's rise delay less its fall delay and its rise delay at entry [1][1]
+FILTER_PS = (500, 900, 1300, 1700)
+
+FILTER_LINES = re.compile(r"^(A|Y) (\S+) ([01x])$", re.M)
+
+EDGES_TESTBENCH = """`timescale 1ns/1ps
+module testbench;
+	reg A = 1'b0, S0 = 1'b{s0}, S1 = 1'b{s1};
+	wire Y;
+
+	pd_psf_1 dut (.Y(Y), .A(A), .S0(S0), .S1(S1));
+
+	always @(A) if ($realtime > 1) $display("A %0.3f %b", $realtime, A);
+	always @(Y) if ($realtime > 1) $display("Y %0.3f %b", $realtime, Y);
+
+	initial begin
+{steps}
+		#10 $finish;
+	end
+endmodule
+"""
+
+
+def filter_edges(tmp_path, view, code, steps, specify=True):
+    """Edges of A and Y as (pin, ns, level) when A takes the levels after the waits of steps, in ns."""
+    lines = "\n".join(f"\t\t#{wait:.3f} A = 1'b{level};" for wait, level in steps)
+    bench = tmp_path / "edges_testbench.v"
+    bench.write_text(EDGES_TESTBENCH.format(s0=code & 1, s1=code >> 1, steps=lines))
+    image = tmp_path / "edges.vvp"
+    flags = ["-gspecify"] if specify else []
+    compiled = subprocess.run(["iverilog", *flags, "-o", str(image), str(bench), str(view)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    return [(pin, float(time), level) for pin, time, level in FILTER_LINES.findall(ran.stdout)]
+
+
+def y_edges(edges):
+    return [(time, level) for pin, time, level in edges if pin == "Y"]
+
+
+@pytest.fixture
+def filter_view(tmp_path):
+    out = tmp_path / "pd_psf_1.v"
+    return out, verilog.write_verilog(SELECT, "pd_psf_1", out, thresholds_ps=FILTER_PS)
+
+
+def test_filter_view_keeps_the_paths_and_adds_the_thresholds(filter_view):
+    out, text = filter_view
+    assert verilog.stated_entry(out) == (0.08, 0.006)
+    assert text.splitlines()[2] == ("// Y is the AND of A and A delayed by the cell's typical threshold, "
+                                    "0.5, 0.9, 1.3 or 1.7 ns for codes 0 to 3")
+    paths = CONDITIONAL.findall(text)
+    assert [float(rise) for _, _, rise, _ in paths] == list(SELECT_RISE)
+    assert [float(fall) for _, _, _, fall in paths] == list(SELECT_FALL)
+    assert [line.strip() for line in text.splitlines() if line.strip().startswith("tap[")] == [
+        "tap[0] <= #0.5 A;", "tap[1] <= #0.9 A;", "tap[2] <= #1.3 A;", "tap[3] <= #1.7 A;"]
+    assert "\twire filtered = A & tap[{S1, S0}];" in text
+    assert "\tbuf (Y, path_in);" in text
+
+
+@pytest.mark.parametrize("code", range(4))
+@pytest.mark.parametrize("specify", [True, False], ids=["specify", "function"])
+def test_filter_view_drops_pulses_just_under_the_threshold(filter_view, tmp_path, code, specify):
+    out, _ = filter_view
+    threshold = FILTER_PS[code] / 1000
+    rise, fall = (SELECT_RISE[code], SELECT_FALL[code]) if specify else (threshold, 0.0)
+    edges = filter_edges(tmp_path, out, code, [(5, 1), (threshold - 0.002, 0), (5, 1), (threshold + 0.002, 0)],
+                         specify)
+    # The second pulse is shorter than the rise delay, so a plain module path would drop it too.
+    start = 5 + threshold - 0.002 + 5
+    assert y_edges(edges) == [(pytest.approx(start + rise, abs=0.0011), "1"),
+                              (pytest.approx(start + threshold + 0.002 + fall, abs=0.0011), "0")]
+
+
+def test_filter_view_keeps_a_gap_longer_than_the_threshold(filter_view, tmp_path):
+    out, _ = filter_view
+    edges = filter_edges(tmp_path, out, 0, [(5, 1), (3, 0), (0.6, 1), (3, 0)])
+    assert y_edges(edges) == [(pytest.approx(5 + SELECT_RISE[0], abs=0.0011), "1"),
+                              (pytest.approx(8 + SELECT_FALL[0], abs=0.0011), "0"),
+                              (pytest.approx(8.6 + SELECT_RISE[0], abs=0.0011), "1"),
+                              (pytest.approx(11.6 + SELECT_FALL[0], abs=0.0011), "0")]
+
+
+def test_filter_view_passes_a_spike_while_the_delayed_input_is_high(filter_view, tmp_path):
+    # A pulse of 1 ns, a gap of 0.2 ns and a spike of 0.35 ns at code 0, whose 0.5 ns threshold the spike does not
+    # last. A delayed by it is still high at the spike's start, so the spike reaches Y as in the cell, though with
+    # next to no width, because the path times Y's rise by the rise delay from A's latest edge.
+    out, _ = filter_view
+    edges = filter_edges(tmp_path, out, 0, [(5, 1), (1, 0), (0.2, 1), (0.35, 0)])
+    assert [level for _, level in y_edges(edges)] == ["1", "0", "1", "0"]
+    (_, _), (fall, _), (again, _), (_, _) = y_edges(edges)
+    assert fall == pytest.approx(6 + SELECT_FALL[0], abs=0.0011)
+    assert again == pytest.approx(6.2 + SELECT_RISE[0], abs=0.0011)
+
+    # With a gap of 0.6 ns the delayed pulse has ended before the spike starts, which is then removed.
+    edges = filter_edges(tmp_path, out, 0, [(5, 1), (1, 0), (0.6, 1), (0.35, 0)])
+    assert [level for _, level in y_edges(edges)] == ["1", "0"]
+
+
+def test_filter_view_takes_a_level_only_once_y_has_the_last(tmp_path):
+    # A fall delay of 0.55 ns at code 0, longer than a gap of 0.02 ns and a pulse of 0.52 ns together. The pulse
+    # of A and its delayed copy comes and goes while the path still holds the fall, so Y never takes it.
+    lib = edited(SELECT, tmp_path, '"0.202, 0.212"', '"0.202, 0.55"')
+    view = tmp_path / "pd_psf_1.v"
+    verilog.write_verilog(lib, "pd_psf_1", view, thresholds_ps=FILTER_PS)
+    edges = filter_edges(tmp_path, view, 0, [(5, 1), (3, 0), (0.02, 1), (0.52, 0)])
+    assert y_edges(edges) == [(pytest.approx(5 + SELECT_RISE[0], abs=0.0011), "1"),
+                              (pytest.approx(8 + 0.55, abs=0.0011), "0")]
+
+
+@pytest.mark.parametrize("thresholds, message", [
+    ((500, 900, 1300), "3 thresholds for 4 paths"),
+    ((500, 900, 1300, 1811), "threshold 1811 ps of code 3 is not below the rise delay of 1.811 ns"),
+    ((500, 900, 1300, 1595), "threshold 1595 ps of code 3 is not above the rise delay less the fall delay, 1.596 ns"),
+    ((398, 900, 1300, 1700), "threshold 398 ps of code 0 is not above the rise delay less the fall delay, 0.399 ns"),
+    ((611, 900, 1300, 1700), "threshold 611 ps of code 0 is not below the rise delay of 0.611 ns"),
+    ((500, float("nan"), 1300, 1700), "threshold nan ps of code 1 is not a positive number"),
+    ((500, -900, 1300, 1700), "threshold -900 ps of code 1 is not a positive number"),
+    ((500, "9OO", 1300, 1700), "threshold '9OO' ps of code 1 is not a number"),
+])
+def test_filter_thresholds_out_of_their_window_are_refused(tmp_path, thresholds, message):
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        verilog.write_verilog(SELECT, "pd_psf_1", tmp_path / "pd_psf_1.v", thresholds_ps=thresholds)
+    assert not (tmp_path / "pd_psf_1.v").exists()
+
+
+def test_filter_thresholds_just_inside_their_window_are_taken(tmp_path):
+    text = verilog.write_verilog(SELECT, "pd_psf_1", tmp_path / "pd_psf_1.v", thresholds_ps=(400, 900, 1300, 1810))
+    assert "tap[0] <= #0.4 A;" in text
+    assert "tap[3] <= #1.81 A;" in text
+    text = verilog.write_verilog(SELECT, "pd_psf_1", tmp_path / "pd_psf_1.v", thresholds_ps=(500, 900, 1300, 1597))
+    assert "tap[3] <= #1.597 A;" in text
+
+
+def test_filter_threshold_needs_a_buffer(tmp_path):
+    text = BUFFER.read_text().replace('function : "A";', 'function : "!A";').replace("positive_unate", "negative_unate")
+    (tmp_path / "inverter.lib").write_text(text)
+    with pytest.raises(verilog.VerilogError, match="needs Y = A, not an inverter"):
+        verilog.describe(tmp_path / "inverter.lib", "pd_buf_1", thresholds_ps=(500,))
+
+
+def test_filter_without_settings_has_one_threshold(tmp_path):
+    text = verilog.write_verilog(BUFFER, "pd_buf_1", tmp_path / "pd_buf_1.v", thresholds_ps=(500,))
+    assert "\t\ttap <= #0.5 A;" in text
+    assert "\twire filtered = A & tap;" in text
+    assert text.splitlines()[2] == "// X is the AND of A and A delayed by the cell's typical threshold, 0.5 ns"
+
+
+def test_cells_without_thresholds_keep_a_plain_view():
+    assert verilog.cell_thresholds("pe_sfdly_1") == ()
+    assert verilog.cell_thresholds("pd_nocell") == ()
+    assert len(verilog.cell_thresholds("pe_psf_4")) == 4

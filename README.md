@@ -27,6 +27,10 @@ Everything that is not built or not met yet is a row of `signoff/pending`, which
 
 Each Verilog view takes its specify delays from one entry of the typical Liberty, at the middle input transition of the table (0.3294 ns). A row cell's load is the entry nearest four times the capacitance of its input (0.001 pF for pe_sfdly_1, 0.0648 pF for pe_psf_4), and a pad's load is the 5 pF of the pad bench. The first two lines of each view state the entry and why, and each datasheet gives the timing at that entry beside the table at the smallest transition.
 
+pe_psf_4.v also filters as the cell does. Its Y is the AND of A and A delayed by the threshold of the code, as in the cell, whose AND takes A and its tap, and the thresholds are the cell's typical ones from the filter_spikes bench, 472.6, 912.6, 1383.3 and 1796.5 ps for codes 0 to 3. The cell table (peak_damper/cells.py) holds them, and tests/test_verilog.py compares them with the sign-off run's record. A high pulse that follows a low of more than the threshold therefore reaches Y only if it lasts the threshold. A module path delay is inertial and drops every pulse of Y shorter than itself, which at code 0 is 0.92 ns against a pulse of 495 ps, so the view passes a new level into its path only once Y has taken the last one. In Icarus Verilog with -gspecify the view removes the spike of 0.9 times each setting and passes the pulse of 1.1 times it (tests/test_verilog.py). The thresholds are constants of the view, so delays annotated from SDF move the edges of Y and leave the thresholds as they are.
+
+The view is exact for such lone pulses and spikes, but not where A has edges closer together than the cell's delays. There the path times every edge of Y from A's latest edge, while the cell's Y rises within about its fall delay once the tap is already high, and a level of A that comes and goes while the path still holds an edge never reaches Y. A spike that starts while the delayed A is still high reaches Y, as in the cell, but with next to no width.
+
 ### pe_sfdly_1
 
 Four inverters in 8 sites (3.84 um by 3.78 um, 14.515 um2). Stages 2 and 3 have 0.46 um long channels, which set the delay. Figures from the unit_delay bench (`signoff sim signoff/peak_damper.toml unit_delay`) on the extracted cells, into 5 fF with a 100 ps input ramp:
