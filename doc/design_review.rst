@@ -164,6 +164,8 @@ Second review
 Found in use
 ------------
 
+These were found in the built views and documents, after the cells were drawn.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -180,6 +182,13 @@ Found in use
      - The view filters at the typical thresholds, one edge at a time in its
        path.
      - tests/test_verilog.py in Icarus Verilog.
+   * - 2
+     - The README and datasheets gave pe_psf_4's settings and pulse energy,
+       and pe_iopad_ws's supplies, without their corner, load, integration
+       window or supply order.
+     - medium
+     - Each statement names its condition.
+     - The README, and tests/test_datasheet.py for the datasheets.
 
 Rules for parts still to come
 -----------------------------

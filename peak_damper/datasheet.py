@@ -48,6 +48,19 @@ DESCRIPTIONS = {
                    "the final driver's gates slew and the output rings less on the supply leads.",
 }
 
+CONDITIONS = {
+    "pe_psf_4": "The settings hold at the typical corner. With a higher supply or a lower temperature the thresholds "
+                "fall below them, and at 1.32 V, or at the kit's fast corner, spikes of 0.9 times a setting reach Y. "
+                "The thresholds are those into 5 fF. A heavier load on Y raises them, and at the Liberty's 0.0234 pF "
+                "entry pulses of 1.1 times the 450 ps setting are lost, so Y drives a long wire or a large input "
+                "through a buffer.",
+}
+
+SUPPLY_ORDER = {
+    "pe_iopad_ws": "With IOVDD up and VDD off, both inputs of the level shifter are low, PAD is driven high and the "
+                   "pad draws current from IOVDD, so VDD comes up no later than IOVDD where that matters.",
+}
+
 BIAS_NOTES = {
     "pe_iopad_ws": "This is bias code 0, where the transmission gates are fully on. The other codes are slower, and "
                    "their figures come from the pad_ring bench, not from the Liberty files.",
@@ -571,6 +584,8 @@ def format_datasheet(data, sources):
     if cell_name in DESCRIPTIONS:
         intro += " " + DESCRIPTIONS[cell_name]
     lines += [intro.strip(), ""]
+    if cell_name in CONDITIONS:
+        lines += [CONDITIONS[cell_name], ""]
     if settings:
         code = " + ".join(f"{2 ** bit} {name}" if bit else name for bit, name in reversed(list(enumerate(settings))))
         lines += [f"The setting {'pins' if len(settings) > 1 else 'pin'} {listing(settings)} "
@@ -603,6 +618,8 @@ def format_datasheet(data, sources):
     lines += bias_sentences(entry, first["biases"])
     if cell_name in PROTECTION:
         lines += ["## Protection", "", PROTECTION[cell_name], ""]
+    if cell_name in SUPPLY_ORDER:
+        lines += ["## Supply order", "", SUPPLY_ORDER[cell_name], ""]
 
     lines += ["## Size", ""]
     lines += [f"The cell is {size['sites']} sites of {size['site']} wide and {form.height}, {plain(size['width'])} um "

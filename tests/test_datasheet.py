@@ -582,6 +582,24 @@ def test_pe_iopad_ws_protection_names_its_clamps():
     assert "no discharge rating until the clamp's discharge case runs" in text
 
 
+def test_conditions_name_a_load_of_the_row_liberty_and_a_setting():
+    text = datasheet.CONDITIONS["pe_psf_4"]
+    library = liberty.read_liberty(ROOT / "views" / "lib" / f"peak_damper_rows_{TYPICAL}.lib")
+    timing = liberty.pin(liberty.cell(library, "pe_psf_4"), "Y").children("timing")[0]
+    assert 0.0234 in liberty.table(library, timing, "cell_rise").loads
+    assert "at the Liberty's 0.0234 pF entry pulses of 1.1 times the 450 ps setting are lost" in text
+    assert "The thresholds are those into 5 fF." in text
+
+
+def test_committed_datasheets_state_their_conditions():
+    filter_sheet = (ROOT / "doc" / "datasheets" / "pe_psf_4.md").read_text()
+    paragraphs = filter_sheet.split("\n\n")
+    assert paragraphs[1].startswith("In pe_psf_4 the output Y follows the input A")
+    assert paragraphs[2] == datasheet.CONDITIONS["pe_psf_4"]
+    pad_sheet = (ROOT / "doc" / "datasheets" / "pe_iopad_ws.md").read_text()
+    assert f"## Supply order\n\n{datasheet.SUPPLY_ORDER['pe_iopad_ws']}\n" in pad_sheet
+
+
 def test_cell_table_picks_the_ring_library():
     with pytest.raises(datasheet.DatasheetError, match=f"peak_damper_ring_{TYPICAL}.lib: no such Liberty file"):
         datasheet.gather("pe_iopad_ws", CASES, CASES, CASES)

@@ -27,7 +27,7 @@ Everything that is not built or not met yet is a row of `signoff/pending`, which
 
 Each Verilog view takes its specify delays from one entry of the typical Liberty, at the middle input transition of the table (0.3294 ns). A row cell's load is the entry nearest four times the capacitance of its input (0.001 pF for pe_sfdly_1, 0.0648 pF for pe_psf_4), and a pad's load is the 5 pF of the pad bench. The first two lines of each view state the entry and why, and each datasheet gives the timing at that entry beside the table at the smallest transition.
 
-pe_psf_4.v also filters as the cell does. Its Y is the AND of A and A delayed by the threshold of the code, as in the cell, whose AND takes A and its tap, and the thresholds are the cell's typical ones from the filter_spikes bench, 472.6, 912.6, 1383.3 and 1796.5 ps for codes 0 to 3. The cell table (peak_damper/cells.py) holds them, and tests/test_verilog.py compares them with the sign-off run's record. A high pulse that follows a low of more than the threshold therefore reaches Y only if it lasts the threshold. A module path delay is inertial and drops every pulse of Y shorter than itself, which at code 0 is 0.92 ns against a pulse of 495 ps, so the view passes a new level into its path only once Y has taken the last one. In Icarus Verilog with -gspecify the view removes the spike of 0.9 times each setting and passes the pulse of 1.1 times it (tests/test_verilog.py). The thresholds are constants of the view, so delays annotated from SDF move the edges of Y and leave the thresholds as they are.
+pe_psf_4.v also filters as the cell does. Its Y is the AND of A and A delayed by the threshold of the code, as in the cell, whose AND takes A and its tap, and the thresholds are the cell's typical ones from the filter_spikes bench into 5 fF, 472.6, 912.6, 1383.3 and 1796.5 ps for codes 0 to 3. The cell table (peak_damper/cells.py) holds them, and tests/test_verilog.py compares them with the sign-off run's record. A high pulse that follows a low of more than the threshold therefore reaches Y only if it lasts the threshold. A module path delay is inertial and drops every pulse of Y shorter than itself, which at code 0 is 0.92 ns against a pulse of 495 ps, so the view passes a new level into its path only once Y has taken the last one. In Icarus Verilog with -gspecify the view removes the spike of 0.9 times each setting and passes the pulse of 1.1 times it (tests/test_verilog.py). The view's delays are those into 0.0648 pF, but its thresholds are those into 5 fF, where the settings hold. The thresholds are constants of the view, so delays annotated from SDF move the edges of Y and leave the thresholds as they are.
 
 The view is exact for such lone pulses and spikes, but not where A has edges closer together than the cell's delays. There the path times every edge of Y from A's latest edge, while the cell's Y rises within about its fall delay once the tap is already high, and a level of A that comes and goes while the path still holds an edge never reaches Y. A spike that starts while the delayed A is still high reaches Y, as in the cell, but with next to no width.
 
@@ -44,7 +44,7 @@ Four inverters in 8 sites (3.84 um by 3.78 um, 14.515 um2). Stages 2 and 3 have 
 
 ### pe_psf_4
 
-A high pulse on A reaches Y only when it outlasts the setting that S1 S0 choose, 450, 900, 1350 or 1800 ps for codes 0 to 3. Four stages of the pe_sfdly_1 circuit delay A, a transmission-gate 4:1 select picks the tap after stage code + 1, and an AND passes Y only while A and the tap are both high. A reaches the AND through a matched copy of the select whose four inputs are all A, so the select's delay is in both AND inputs and cancels. Two small inverters restore each AND input, so that the select's slow edges do not stretch the AND's overlap. A fall of A carries no setting. It reaches Y through the copy select, the AND and the output stage, so its delay is about 350 ps at every code and not zero. In the schematic testbench of tests/test_netlist.py (typical models at 25 C, 50 ps edges, 5 fF, code 0) Y rises 535.4 ps and falls 354.3 ps after A, and in `make chain` on the extracted cell the fall takes 360.0 to 395.1 ps over the four codes at the typical corner. The schematic instantiates the pe_sfdly_1 symbol four times, and the layout draws the same stage four times in one flat cell.
+A high pulse on A reaches Y only when it outlasts the setting that S1 S0 choose, 450, 900, 1350 or 1800 ps for codes 0 to 3. The settings hold at the typical corner. With a higher supply or a lower temperature the thresholds fall below them, and at 1.32 V, or at the kit's fast corner, spikes of 0.9 times a setting reach Y. The thresholds are those into 5 fF. A heavier load on Y raises them, and at the Liberty's 0.0234 pF entry pulses of 1.1 times the 450 ps setting are lost, so Y drives a long wire or a large input through a buffer. Four stages of the pe_sfdly_1 circuit delay A, a transmission-gate 4:1 select picks the tap after stage code + 1, and an AND passes Y only while A and the tap are both high. A reaches the AND through a matched copy of the select whose four inputs are all A, so the select's delay is in both AND inputs and cancels. Two small inverters restore each AND input, so that the select's slow edges do not stretch the AND's overlap. A fall of A carries no setting. It reaches Y through the copy select, the AND and the output stage, so its delay is about 350 ps at every code and not zero. In the schematic testbench of tests/test_netlist.py (typical models at 25 C, 50 ps edges, 5 fF, code 0) Y rises 535.4 ps and falls 354.3 ps after A, and in `make chain` on the extracted cell the fall takes 360.0 to 395.1 ps over the four codes at the typical corner. The schematic instantiates the pe_sfdly_1 symbol four times, and the layout draws the same stage four times in one flat cell.
 
 The filter_spikes bench (benches/filter_spikes.py) drives the extracted filter with a spike of 0.9 times each setting, which must leave Y within 10% of VSS, and a pulse of 1.1 times it, which must take Y past 90% of VDD, into 5 fF. It then searches the threshold of each code, the shortest pulse that takes Y past 90% of VDD, and the overlap at that threshold, the time from the tap's rise to the copy's fall at the AND's inputs. Sign-off runs it at both corners, and it writes its misses, one line each, to build/filter_spikes, which CI prints. `make kit-filter` runs the same bench on the kit composite of benches/kit_psf_4.spice (four sg13g2_dlygate4sd3_1, one sg13g2_mux4_1 and one sg13g2_and2_1, A straight into the AND) from the kit's extracted cells. Figures from the filter_spikes bench in `signoff run` and from `make kit-filter`:
 
@@ -57,7 +57,7 @@ The filter_spikes bench (benches/filter_spikes.py) drives the extracted filter w
 | AND overlap at the threshold | 57.8 to 58.0 ps | 95.5 to 96.5 ps | | |
 | spikes of 0.9 times that reach Y | 0 | 0 | 0 | 0 |
 | pulses of 1.1 times that are lost | 0 | 4 | 2 | 4 |
-| supply energy of the pulse of 1.1 times, codes 0 to 3, into 5 fF | 168.0 to 179.7 fJ | | 194.0 to 208.5 fJ | |
+| supply energy from the start of the pulse of 1.1 times until 1 ns after its end, with the delay line still switching, codes 0 to 3, into 5 fF | 168.0 to 179.7 fJ | | 194.0 to 208.5 fJ | |
 | area | 121.56 um2 (67 sites) | | 112.49 um2 | |
 
 At the typical corner every threshold lies within 10% of its setting, which the kit composite misses at codes 0 and 1 because its select delays only the tap. At the slow corner the plain stages stretch about 1.6 times, so every pulse of 1.1 times a setting is lost there (signoff/pending), as it is with the kit composite. The cell is also over the area row of 84.4 um2, because the select, its copy and the AND take 35 sites beside the 32 of the stages. The filter stage study is to bring both within their rows.
@@ -69,6 +69,8 @@ The wave-shaped output pad takes A from the core at 1.2 V and drives PAD at 3.3 
 Two sg13_lv inverters buffer A in the VDD domain, and their two phases drive a cross-coupled sg13_hv level shifter to IOVDD. From there a pull-up chain and a pull-down chain of three sg13_hv inverters each drive the final PMOS and NMOS gates. The last inverter of each chain is skewed, so that a final device is turned off fast and turned on slowly, and the two are not on together. Each final gate is reached through a transmission gate whose NMOS is biased by VBN and whose PMOS by VBP. The gate is skewed the same way: the device that passes the turn-on edge is 1 um wide and the one that passes the turn-off edge 10 um (pull-up) or 5 um (pull-down). The final driver is 110 um of sg13_hv_pmos and 36 um of sg13_hv_nmos at the kit pads' 0.6 um length, sized to the kit's 16 mA rating with 2 to 4% to spare at both corners. Two clamps held off, an sg13_hv_nmos with its gate on VSS and an sg13_hv_pmos with its gate on IOVDD, 20 um each, conduct beyond the rails through their drain junctions. The pad has no diode device, because the kit's antenna-diode models stall ngspice on the pad bench.
 
 The layout places the final NMOS and its clamp in one substrate guard ring under the lowest VSS rail, and the final PMOS and its clamp in an IOVDD NWell with its own guard ring under the lower IOVDD rail. Their drains reach the PAD band on wide Metal1 and Metal2 buses, and a via stack takes PAD up to TopMetal2. The pre-driver sits in two rows between the upper IOVDD rail and the middle VSS rail, with the bias lines between the rows, and the sg13_lv buffer sits under A. The Liberty holds the pad at bias code 0 (VBN at IOVDD, VBP at VSS), where the transmission gates are fully on. The other codes come from the pad_ring bench with pe_vbgen, in the next pad issue. The load grid of the pad's Liberty runs from 0.5 to 10 pF.
+
+With IOVDD up and VDD off, both inputs of the level shifter are low, PAD is driven high and the pad draws current from IOVDD, so VDD comes up no later than IOVDD where that matters.
 
 Figures from the pad_ron and pad_drive benches in `signoff run` on the extracted pad, and from the ring Liberty (`make lib`) at 5 pF and the smallest input transition, beside the kit's sg13g2_IOPadOut16mA in its own Liberty at 5 pF:
 

@@ -34,6 +34,10 @@ VBN and VBP are bias inputs without timing. The Liberty files are characterised 
 
 PAD is protected by the drain junctions of two clamps that are held off, an sg13_hv_pmos with its gate on IOVDD and an sg13_hv_nmos with its gate on VSS, 20 um wide each, which conduct once PAD goes above IOVDD or below VSS. The rail clamp pe_clamp, which is to take a discharge from IOVDD to VSS, is not built yet, so the pad has no discharge rating until the clamp's discharge case runs with it.
 
+## Supply order
+
+With IOVDD up and VDD off, both inputs of the level shifter are low, PAD is driven high and the pad draws current from IOVDD, so VDD comes up no later than IOVDD where that matters.
+
 ## Size
 
 The cell is 80 sites of sg13g2_ioSite wide and as high as the ring, 80 um by 180 um. Its area is 14400 um2.

@@ -3,6 +3,8 @@
 
 In pe_psf_4 the output Y follows the input A (Liberty function `A`). It is a positive spike filter. A high pulse on A reaches Y only if it lasts longer than the filter time that the code selects, nominally 450, 900, 1350 or 1800 ps for codes 0 to 3. A rise on A is therefore delayed by about the filter time. A fall carries no setting, so its delay is that of the copy select, the AND and the output stage alone, and changes little with the code.
 
+The settings hold at the typical corner. With a higher supply or a lower temperature the thresholds fall below them, and at 1.32 V, or at the kit's fast corner, spikes of 0.9 times a setting reach Y. The thresholds are those into 5 fF. A heavier load on Y raises them, and at the Liberty's 0.0234 pF entry pulses of 1.1 times the 450 ps setting are lost, so Y drives a long wire or a large input through a buffer.
+
 The setting pins S0 and S1 are static. The code 2 S1 + S0 selects the timing and the energy of the arcs, which are given for every code below.
 
 Timing, energy, capacitance and leakage are read from the Liberty files peak_damper_rows_typ_1p20V_3p30V_25C.lib and peak_damper_rows_slow_1p08V_3p00V_125C.lib, which `make lib` characterises with ngspice on the extracted netlist. The size is read from pe_psf_4.lef and the devices from the size table in peak_damper/sizes.py.
