@@ -60,7 +60,7 @@ def describe(lib_path, cell_name, slew_index=None, load_index=None, load=None, t
 
     The entry is the middle slew and the load nearest FANOUT times the input's capacitance, unless
     slew_index or load_index is given. A load in pF picks the table column of that load instead.
-    thresholds_ps, one per state, make the view a filter that drops high pulses shorter than them.
+    thresholds_ps, one per state, make the view a filter whose Y is the AND of A and A delayed by them.
     """
     try:
         library = liberty.read_liberty(lib_path)
@@ -215,7 +215,7 @@ def basis(cell):
 
 
 def filter_body(cell):
-    """Lines of a filter's function: Y is A and A delayed by the threshold of the code, as the cell's AND and tap."""
+    """Lines of a filter's function, the AND of A and A delayed by the threshold of the code."""
     source, output, settings = cell["input"], cell["output"], cell["settings"]
     thresholds = cell["thresholds"]
     if settings:
