@@ -662,8 +662,8 @@ def format_datasheet(data, sources):
     filter_ps = entry.thresholds_ps
     if filter_ps:
         lines += [f"The view also filters. Its {outputs[0]} is the AND of {inputs[0]} and {inputs[0]} delayed by the "
-                  "threshold of the code, as in the cell, whose AND takes the input and its tap. The thresholds are the cell's typical "
-                  "ones from the filter_spikes bench into 5 fF. A high pulse that follows a low of more than the "
+                  "threshold of the code, as in the cell, whose AND takes the input and its tap. The thresholds are "
+                  "the cell's typical ones from the filter_spikes bench into 5 fF. A high pulse that follows a low of more than the "
                   "threshold therefore reaches the output only if it lasts the threshold. The view passes a new level "
                   "into its module path only once the output has taken the last one, so a pulse shorter than the path "
                   "delay is kept, as in the cell. Where the input has edges closer together than the delays, the path "

@@ -466,53 +466,19 @@ def test_pad_bias_pin_without_is_analog_is_a_setting(tmp_path):
 
 BUILT_FILTER = ROOT / "build" / "verilog" / "pe_psf_4.v"
 
-FILTER_TESTBENCH = """`timescale 1ns/1ps
-module testbench;
-	reg A = 1'b0, S0 = 1'b{s0}, S1 = 1'b{s1};
-	wire Y;
-	integer rises = 0;
-
-	pe_psf_4 dut (.Y(Y), .A(A), .S0(S0), .S1(S1));
-
-	always @(posedge Y) rises = rises + 1;
-
-	task one(input real width);
-		begin
-			rises = 0;
-			#20 A = 1'b1;
-			#(width) A = 1'b0;
-			#20 $display("width %0.4f rises %0d Y %b", width, rises, Y);
-		end
-	endtask
-
-	initial begin
-		one({spike});
-		one({pulse});
-		$finish;
-	end
-endmodule
-"""
-
-FILTER_LINE = re.compile(r"^width (\S+) rises (\d+) Y ([01xz])$", re.M)
 
 @pytest.mark.parametrize("code", range(len(spikes.SETTINGS_PS)))
 def test_built_filter_view_removes_spikes_and_passes_pulses(tmp_path, code):
     assert BUILT_FILTER.is_file(), f"run make verilog first: {BUILT_FILTER.relative_to(ROOT)} not built"
     setting_ns = spikes.SETTINGS_PS[code] / 1000
     widths = {kind: share * setting_ns for kind, share in spikes.CASES}
-    bench = tmp_path / "filter_testbench.v"
-    bench.write_text(FILTER_TESTBENCH.format(s0=code & 1, s1=code >> 1, spike=widths["spike"], pulse=widths["pulse"]))
-    image = tmp_path / "filter.vvp"
-    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(image), str(bench), str(BUILT_FILTER)],
-                              capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    found = FILTER_LINE.findall(ran.stdout)
-    assert len(found) == 2, ran.stdout + ran.stderr
-    (_, spike_rises, spike_end), (_, pulse_rises, pulse_end) = found
-    assert (spike_end, pulse_end) == ("0", "0"), ran.stdout
-    assert spike_rises == "0", f"code {code}: a spike of {widths['spike']:g} ns reaches Y"
-    assert pulse_rises == "1", f"code {code}: a pulse of {widths['pulse']:g} ns does not reach Y"
+    edges = filter_edges(tmp_path, BUILT_FILTER, code, [(20, 1), (widths["spike"], 0), (20, 1), (widths["pulse"], 0)],
+                         cell="pe_psf_4")
+    pulse_starts = 40 + widths["spike"]
+    after_spike = [level for time, level in y_edges(edges) if 20 < time < pulse_starts]
+    after_pulse = [level for time, level in y_edges(edges) if time > pulse_starts]
+    assert after_spike == [], f"code {code}: a spike of {widths['spike']:g} ns reaches Y"
+    assert after_pulse == ["1", "0"], f"code {code}: a pulse of {widths['pulse']:g} ns gives Y {after_pulse}"
 
 
 def test_view_thresholds_are_those_of_the_sign_off_run(tmp_path):
@@ -536,7 +502,7 @@ module testbench;
 	reg A = 1'b0, S0 = 1'b{s0}, S1 = 1'b{s1};
 	wire Y;
 
-	pd_psf_1 dut (.Y(Y), .A(A), .S0(S0), .S1(S1));
+	{cell} dut (.Y(Y), .A(A), .S0(S0), .S1(S1));
 
 	always @(A) if ($realtime > 1) $display("A %0.3f %b", $realtime, A);
 	always @(Y) if ($realtime > 1) $display("Y %0.3f %b", $realtime, Y);
@@ -549,11 +515,11 @@ endmodule
 """
 
 
-def filter_edges(tmp_path, view, code, steps, specify=True):
+def filter_edges(tmp_path, view, code, steps, specify=True, cell="pd_psf_1"):
     """Edges of A and Y as (pin, ns, level) when A takes the levels after the waits of steps, in ns."""
-    lines = "\n".join(f"\t\t#{wait:.3f} A = 1'b{level};" for wait, level in steps)
+    lines = "\n".join(f"\t\t#{wait:.4f} A = 1'b{level};" for wait, level in steps)
     bench = tmp_path / "edges_testbench.v"
-    bench.write_text(EDGES_TESTBENCH.format(s0=code & 1, s1=code >> 1, steps=lines))
+    bench.write_text(EDGES_TESTBENCH.format(cell=cell, s0=code & 1, s1=code >> 1, steps=lines))
     image = tmp_path / "edges.vvp"
     flags = ["-gspecify"] if specify else []
     compiled = subprocess.run(["iverilog", *flags, "-o", str(image), str(bench), str(view)], capture_output=True, text=True)
